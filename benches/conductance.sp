@@ -1,0 +1,36 @@
+* conductance: small-signal conductance that the mirror, trim and replica leave on each shaper input
+.include ../circuits/channel.sp
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
+xcore in hg lg vcm ibhg iblg b0 b1 b2 b3 b4 b5 vdd 0 channel_core
+rbias_hg ibhg 0 50k
+rbias_lg iblg 0 50k
+
+* trim at mid code
+vbit5 b5 0 {vdd}
+vbit0 b0 0 0
+vbit1 b1 0 0
+vbit2 b2 0 0
+vbit3 b3 0 0
+vbit4 b4 0 0
+
+* idle PMT anode
+cpmt in 0 10p
+rpmt in 0 1meg
+
+* shaper inputs at their resting level, each probed in turn
+vhg hg 0 dc 0.5 ac 1
+vlg lg 0 dc 0.5 ac 0
+
+.control
+ac dec 1 1k 1k
+let g_hg = abs(real(-i(vhg))) * 1e6
+echo "conductance_us = $&g_hg"
+destroy all
+alter vhg ac=0
+alter vlg ac=1
+ac dec 1 1k 1k
+let g_lg = abs(real(-i(vlg))) * 1e6
+echo "conductance_us = $&g_lg"
+.endc

@@ -1,0 +1,63 @@
+* bias: beta-multiplier reference with start-up, and every bias line of the channel
+.subckt bias VDD VSS IBHG IBLG VCM VG VBN VCN VCP
+
+* core
+* Every PMOS source is four mirror fingers (2u/1u) at 2.5 uA, so it can sit under VCP cascodes.
+xpcore1 ngate pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xpcore2 pgate pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xncore1 ngate ngate VSS VSS sg13_lv_nmos w=10u l=1u $ weak inversion at 10 uA
+xncore2 pgate ngate core_sense VSS sg13_lv_nmos w=80u l=1u ng=8 $ K = 8, drop n*Vt*ln(8) over xrcore
+xrcore core_sense VSS VSS rsil w=0.5u l=654u $ 9 kOhm, 10.3 uA per branch at tt
+
+* start-up
+xpstart startup_gate VSS VDD VDD sg13_lv_pmos w=0.15u l=10u $ weak pull-up, about 0.6 uA
+xnstart_sense startup_gate ngate VSS VSS sg13_lv_nmos w=2u l=1u $ 1/5 of xncore1, releases at a few uA of core current
+xnstart pgate startup_gate startup_sense VSS sg13_lv_nmos w=1u l=0.5u
+xrstart startup_sense VSS VSS rsil w=0.5u l=363u $ 5 kOhm, its drop reads the start-up current
+
+* shaper bias currents
+xphg hg_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xphg_casc IBHG VCP hg_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ one mirror cascode per finger
+xplg lg_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xplg_casc IBLG VCP lg_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4
+
+* VBN
+xpbn bn_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xpbn_casc vbn_raw VCP bn_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4
+xnbn vbn_raw vbn_raw bn_degeneration VSS sg13_lv_nmos w=10u l=1u $ sink unit
+xrbn bn_degeneration VSS VSS rsil w=0.5u l=727u $ 10 kOhm, as in the sink unit
+* VBN noise is copied into the signal, so we filter it as far as the start-up time allows.
+xrbn_filter vbn_raw VBN VSS rsil w=0.5u l=1456u $ 20 kOhm
+xcbn VBN VSS cap_cmim w=54.8u l=54.8u $ 4.5 pF beside 4 pF of gates, tau 0.3 us
+
+* VCN
+xpcn cn_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xpcn_casc VCN VCP cn_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4
+xncn VCN VCN cn_source VSS sg13_lv_nmos w=10u l=0.5u $ cascode unit at 10 uA
+xrcn cn_source VSS VSS rsil w=0.5u l=1966u $ 27 kOhm, sink unit drain near 0.27 V
+
+* VG
+* No cascode on this source because vg_raw sits near 0.8 V, above the VCP cascode range.
+xpvg vg_raw pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xnvg vg_raw vg_raw vg_source VSS sg13_lv_nmos w=5.5u l=0.13u $ 1/20 of the conveyor device
+xrvg vg_source VSS VSS rsil w=0.5u l=2658u $ 36.5 kOhm, IN rests near 0.35 V
+xrvg_filter vg_raw VG VSS rsil w=0.5u l=727u $ 10 kOhm, adds to the 30 kOhm of the diode side
+xcvg VG VSS cap_cmim w=40.4u l=40.4u $ 2.45 pF, tau 0.14 us at tt
+
+* VCP
+* VDD - VCP is the Vsg of a cascode replica plus a fixed fraction of (VDD - Vsg). A drop made
+* from the core current is PTAT and misses the window at one end of temperature, this one does not.
+* Adjust VDD - VCP with xrcp_top alone (about 3.5 mV per kOhm).
+xrcp_top VDD cp_top VSS rsil w=0.5u l=2185u $ 30 kOhm, VDD - VCP near 0.78 V
+xpcp VCP VCP cp_top VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ 3.5 uA per 4u/0.5u unit, near the 3.6 uA finger peak
+xrcp_bottom VCP VSS VSS rsil w=0.5u l=3714u $ 51 kOhm
+
+* VCM
+* The VDD share cancels the process shift of the diode (slow parts run at 1.14 V, fast parts at
+* 1.26 V), and the diode runs at about 2 uA, close to its zero-TC point.
+xrcm_supply VDD VCM VSS rsil w=0.5u l=8742u $ 120 kOhm
+xncm VCM VCM VSS VSS sg13_lv_nmos w=0.5u l=3u
+xrcm_ground VCM VSS VSS rsil w=0.5u l=10199u $ 140 kOhm
+xccm VCM VSS cap_cmim w=57.7u l=57.7u $ 5 pF
+
+.ends bias

@@ -1,0 +1,28 @@
+* channel: split-gain PMT front end, conveyor to HG and LG differential outputs
+.include shaper.sp
+
+* Everything but the two shapers, so the stability bench can open their loops in place.
+.subckt channel_core IN HG LG VCM IBHG IBLG B0 B1 B2 B3 B4 B5 VDD VSS
+xconveyor IN DRAIN VG VBN VSS conveyor
+xmirror VDD DRAIN HG LG VCP mirror
+xtrim VDD DRAIN LG VSS VCP B0 B1 B2 B3 B4 B5 VSS trim
+xreplica HG LG VBN VCN VSS replica
+xbias VDD VSS IBHG IBLG VCM VG VBN VCN VCP bias
+
+* estimated wire loads
+cwire_in IN VSS 50f
+cwire_drain DRAIN VSS 100f
+cwire_hg HG VSS 50f
+cwire_lg LG VSS 50f
+cwire_vcp VCP VSS 100f
+.ends channel_core
+
+.subckt channel IN OUTHG_P OUTHG_N OUTLG_P OUTLG_N B0 B1 B2 B3 B4 B5 VDD VSS
+xcore IN HG LG VCM IBHG IBLG B0 B1 B2 B3 B4 B5 VDD VSS channel_core
+xshaper_hg HG HGN OUTHG_P OUTHG_N VCM IBHG VDD VSS shaper
+xshaper_lg LG LGN OUTLG_P OUTLG_N VCM IBLG VDD VSS shaper
+
+* estimated wire loads
+cwire_hgn HGN VSS 50f
+cwire_lgn LGN VSS 50f
+.ends channel

@@ -1,0 +1,25 @@
+* mirror: low-voltage cascode PMOS mirror, 760 diode fingers to 380 HG and 45 LG
+.subckt mirror VDD DRAIN HG LG VCP
+
+* Every finger is 2u/1u with its own 4u/0.5u cascode at VCP (a quarter of the finger's
+* current density). The common gate is the diode cascode's drain, so every finger sits at
+* the same Vsd at every current and the ratio is set by finger counts alone.
+
+* diode, 760 fingers
+xdiode DIODE DRAIN VDD VDD sg13_lv_pmos w=1520u l=1u ng=760
+xdiode_cas DRAIN VCP DIODE VDD sg13_lv_pmos w=3040u l=0.5u ng=760
+
+* high gain, 380 fingers (1/2)
+xhg HGS DRAIN VDD VDD sg13_lv_pmos w=760u l=1u ng=380
+xhg_cas HG VCP HGS VDD sg13_lv_pmos w=1520u l=0.5u ng=380
+
+* low gain, 45 fingers (1/16 with the trim's 2.5 at mid code)
+xlg LGS DRAIN VDD VDD sg13_lv_pmos w=90u l=1u ng=45
+xlg_cas LG VCP LGS VDD sg13_lv_pmos w=180u l=0.5u ng=45
+
+* LG input dummies
+* Off cascodes on LG make up the drain capacitance of the 335 fingers that HG has more,
+* so both shaper inputs carry the same capacitance and see the same loop gain.
+xlg_dummy LG VDD VDD VDD sg13_lv_pmos w=1340u l=0.5u ng=335
+
+.ends mirror

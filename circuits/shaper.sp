@@ -1,0 +1,17 @@
+* shaper: transimpedance shaper around shaper_amp, open-loop and closed-loop views
+.subckt shaper_open INP INN OUTP OUTN FBP FBN CMO CMI VCM IBIAS VDD VSS
+xamp INP INN OUTP OUTN VCM CMO CMI IBIAS VDD VSS shaper_amp
+
+* differential load, sets the closed-loop bandwidth
+xcl OUTP OUTN cap_cmim w=51.6u l=51.6u $ 4 pF
+
+* feedback, 5 kOhm || 5 pF, 25 ns
+xrfn FBN INP VSS rsil w=1u l=714u $ 5 kOhm
+xcfn FBN INP cap_cmim w=57.7u l=57.7u $ 5 pF
+xrfp FBP INN VSS rsil w=1u l=714u
+xcfp FBP INN cap_cmim w=57.7u l=57.7u
+.ends shaper_open
+
+.subckt shaper INP INN OUTP OUTN VCM IBIAS VDD VSS
+xopen INP INN OUTP OUTN OUTP OUTN cm cm VCM IBIAS VDD VSS shaper_open
+.ends shaper

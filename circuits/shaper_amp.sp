@@ -1,0 +1,93 @@
+* shaper_amp: fully differential folded-cascode amplifier with continuous-time CMFB
+.subckt shaper_amp INP INN OUTP OUTN VCM CMO CMI IBIAS VDD VSS
+
+* Mirrored devices keep equal finger widths, because the kit gives a 10 um
+* finger about 25% more current per um than a 5 um one. Unit is 20 uA: top
+* sources 28, tail 32, sinks 12 (6x the 2-unit CMO diode), so 28 = 32/2 + 12.
+
+* bias reference
+xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u $ 10 uA diode, long to cut DIBL
+xmb1 vbp IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
+xmp0 vbpx vbp VDD VDD sg13_lv_pmos w=10u l=1u $ top-source unit, 20 uA
+xmp0c vbp vbpc vbpx VDD sg13_lv_pmos w=10u l=1u $ holds the unit at the top-source drain voltage
+
+* tail replica
+* The tail is close to triode at slow cold, so its gate comes from a replica
+* input device at VCM stacked on a replica tail. The main tail then carries
+* its exact ratio at the resting common mode, saturated or not.
+xmp1 repx vbp VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
+xmp1c vtail vbpc repx VDD sg13_lv_pmos w=10u l=1u $ cascode unit, as xmp0c
+xmri vtail VCM reptail VSS sg13_lv_nmos w=20u l=0.5u ng=2 $ input pair density, 1 uA/um
+xmrt reptail vtail VSS VSS sg13_lv_nmos w=10u l=2u ng=2 $ tail density, 2 uA/um
+
+* sink drain reference
+xmp2 vbnc vbp VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
+xmbc vbnc vbnc ncasrc VSS sg13_lv_nmos w=10u l=2u ng=2 $ same density as xmndc
+xrbn ncasrc VSS VSS rsil w=0.5u l=643u $ 9 kOhm, 0.18 V across the sinks
+
+* PMOS cascode bias
+xmb2 vbpc IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
+xmbp vbpc vbpc pcasrc VDD sg13_lv_pmos w=10u l=1u $ cascode density, 2 uA/um
+xrbp VDD pcasrc VSS rsil w=0.5u l=1250u $ 17.5 kOhm, 0.35 V across the top sources
+
+* input pair and tail
+xm1 foldn INP tail VSS sg13_lv_nmos w=320u l=0.5u ng=32 $ 320 uA, weak inversion for gm and headroom
+xm2 foldp INN tail VSS sg13_lv_nmos w=320u l=0.5u ng=32
+xmt tail vtail VSS VSS sg13_lv_nmos w=320u l=2u ng=64 $ 640 uA, 32x replica
+
+* top sources
+xmtp1 foldn vbp VDD VDD sg13_lv_pmos w=280u l=1u ng=28 $ 560 uA, 28x unit
+xmtp2 foldp vbp VDD VDD sg13_lv_pmos w=280u l=1u ng=28
+
+* PMOS cascodes
+xmcp1 OUTN vbpc foldn VDD sg13_lv_pmos w=120u l=1u ng=12 $ 240 uA
+xmcp2 OUTP vbpc foldp VDD sg13_lv_pmos w=120u l=1u ng=12
+
+* NMOS cascodes and CM-controlled sinks
+* OUTN sinks the whole anode current plus the load charge, so the sinks run at
+* 240 uA and the cascodes are regulated to get the gain back.
+xmcn1 OUTN gaten sinkn VSS sg13_lv_nmos w=60u l=0.5u ng=12 $ 240 uA
+xmcn2 OUTP gatep sinkp VSS sg13_lv_nmos w=60u l=0.5u ng=12
+xmsk1 sinkn CMI VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 $ 6x the CMO diode, short for a fast CMO node
+xmsk2 sinkp CMI VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12
+
+* cascode regulation, OUTN side
+xmra0 regtn vbp VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
+xmra1 gaten sinkn regtn VDD sg13_lv_pmos w=10u l=2u $ strong inversion lifts the tail and keeps drain headroom
+xmra2 regdn ncasrc regtn VDD sg13_lv_pmos w=10u l=2u $ holds sinkn at ncasrc
+xmra3 regdn regdn VSS VSS sg13_lv_nmos w=5u l=2u $ long load for gain
+xmra4 gaten regdn VSS VSS sg13_lv_nmos w=5u l=2u
+
+* cascode regulation, OUTP side
+xmrb0 regtp vbp VDD VDD sg13_lv_pmos w=10u l=1u
+xmrb1 gatep sinkp regtp VDD sg13_lv_pmos w=10u l=2u
+xmrb2 regdp ncasrc regtp VDD sg13_lv_pmos w=10u l=2u
+xmrb3 regdp regdp VSS VSS sg13_lv_nmos w=5u l=2u
+xmrb4 gatep regdp VSS VSS sg13_lv_nmos w=5u l=2u
+
+* CM sense, two degenerated pairs against VCM
+xms1 cmsense OUTP cms1 VSS sg13_lv_nmos w=10u l=0.5u $ 10 uA, same density as the input pair
+xms2 cmref VCM cms2 VSS sg13_lv_nmos w=10u l=0.5u
+xrs12 cms1 cms2 VSS rsil w=0.5u l=1429u $ 20 kOhm, linear over the full output swing
+xms3 cmsense OUTN cms3 VSS sg13_lv_nmos w=10u l=0.5u
+xms4 cmref VCM cms4 VSS sg13_lv_nmos w=10u l=0.5u
+xrs34 cms3 cms4 VSS rsil w=0.5u l=1429u
+xmt1 cms1 vtail VSS VSS sg13_lv_nmos w=5u l=2u $ 10 uA each
+xmt2 cms2 vtail VSS VSS sg13_lv_nmos w=5u l=2u
+xmt3 cms3 vtail VSS VSS sg13_lv_nmos w=5u l=2u
+xmt4 cms4 vtail VSS VSS sg13_lv_nmos w=5u l=2u
+xmpa sensex cmsense VDD VDD sg13_lv_pmos w=10u l=0.5u $ 20 uA, short for a fast cmsense node
+xmpac cmsense vbpc sensex VDD sg13_lv_pmos w=10u l=1u $ cascode unit
+xmpb refx cmref VDD VDD sg13_lv_pmos w=10u l=0.5u $ matching load on the reference side
+xmpbc cmref vbpc refx VDD sg13_lv_pmos w=10u l=1u
+
+* CM error output
+* Every PMOS here and in the bias units is cascoded at vbpc, so all of them sit
+* at the top-source drain voltage. The CM offset is the residue of the folded
+* current balance divided by the CMFB transconductance.
+xmpc cmox cmsense VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 $ 40 uA at balance
+xmpcc CMO vbpc cmox VDD sg13_lv_pmos w=20u l=1u ng=2 $ two cascode units
+xmnd ndx CMO VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ sink density, 4 uA/um
+xmndc CMO vbnc ndx VSS sg13_lv_nmos w=20u l=2u ng=4 $ same drain voltage as the sinks
+
+.ends shaper_amp

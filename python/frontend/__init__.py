@@ -1,0 +1,1 @@
+"""Split-gain PMT front end: measurements, production trim and model."""
