@@ -16,7 +16,6 @@ rpmt anode 0 1meg
 rseries anode in 10
 
 .option method=gear reltol=1e-5
-.save v(outhg_p) v(outhg_n)
 
 .control
 noise v(outhg_p,outhg_n) ipmt dec 20 1k 10g 1

@@ -46,13 +46,13 @@ set lg_pedestal_op = "$&lg_pedestal"
 
 tran 2n 4u 0 2n
 let core_error = abs(v(xdut.xcore.xbias.core_sense) / $core_op - 1)
-let startup_share = v(xdut.xcore.xbias.startup_sense) / 5k / (v(xdut.xcore.xbias.core_sense) / 9k)
 let hg_cm = (v(outhg_p) + v(outhg_n)) / 2
 let lg_cm = (v(outlg_p) + v(outlg_n)) / 2
 let hg_pedestal = v(outhg_p) - v(outhg_n)
 let lg_pedestal = v(outlg_p) - v(outlg_n)
 meas tran settled when core_error=0.02 cross=last
-meas tran startup_at_2us find startup_share at=2u
+meas tran startup_sense_at_2us find v(xdut.xcore.xbias.startup_sense) at=2u
+meas tran core_sense_at_2us find v(xdut.xcore.xbias.core_sense) at=2u
 meas tran in_at_2us find v(in) at=2u
 meas tran vcm_at_2us find v(xdut.vcm) at=2u
 meas tran hg_cm_at_2us find hg_cm at=2u
@@ -69,6 +69,7 @@ let off_mv[3] = 1000 * abs(lg_cm_at_2us - $lg_cm_op)
 let off_mv[4] = 1000 * abs(hg_pedestal_at_2us - $hg_pedestal_op)
 let off_mv[5] = 1000 * abs(lg_pedestal_at_2us - $lg_pedestal_op)
 let worst_off_mv = vecmax(off_mv)
+let startup_at_2us = (startup_sense_at_2us / 5k) / (core_sense_at_2us / 9k)
 let start_time_us = settled * 1e6
 echo "startup_share_at_2us = $&startup_at_2us"
 echo "worst_node_off_mv = $&worst_off_mv"

@@ -38,8 +38,8 @@ def noise(text, shown=6):
         sources[name] = float(value)
     if not sources:
         raise MeasurementError("the log has no noise contributions")
-    # a device's first source is printed twice, bare and with its own suffix
-    sources = {name: value for name, value in sources.items() if not any(other.startswith(name + "_") and sources[other] == value for other in sources)}
+    # The bare name of a device that has named sources holds no share of the total, so only the named ones count.
+    sources = {name: value for name, value in sources.items() if not any(other.startswith(name + "_") for other in sources)}
     for name, value in sorted(sources.items(), key=lambda item: -item[1])[:shown]:
         print(f"noise_source_fc = {value / volts_per_pc * 1000:.4f} {name}")
 
