@@ -4,7 +4,7 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
 xmirror vdd drain hg lg vcp mirror
-xbias vdd 0 ibhg iblg vcm vg vbn vcn vcp bias
+xbias vdd 0 ibhg iblg vcm vg vbn vcn vcp dump bias
 rbias_hg ibhg 0 50k
 rbias_lg iblg 0 50k
 

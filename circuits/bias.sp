@@ -1,5 +1,5 @@
 * bias: beta-multiplier reference with start-up, and every bias line of the channel
-.subckt bias VDD VSS IBHG IBLG VCM VG VBN VCN VCP
+.subckt bias VDD VSS IBHG IBLG VCM VG VBN VCN VCP DUMP
 
 * core
 * Every PMOS source is four mirror fingers (2u/1u) at 2.5 uA, so it can sit under VCP cascodes.
@@ -59,5 +59,13 @@ xrcm_supply VDD VCM VSS rsil w=0.5u l=8742u $ 120 kOhm
 xncm VCM VCM VSS VSS sg13_lv_nmos w=0.5u l=3u
 xrcm_ground VCM VSS VSS rsil w=0.5u l=10199u $ 140 kOhm
 xccm VCM VSS cap_cmim w=57.7u l=57.7u $ 5 pF
+
+* trim dump
+* The trim's split follows its drain voltage through the cascodes' DIBL, so the dumped current
+* must land near the LG rest level. 10 uA standing keeps the diode within 0.42 to 0.54 V while
+* the dump adds up to 9 uA at the peak.
+xpdump dump_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xpdump_casc DUMP VCP dump_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4
+xndump DUMP DUMP VSS VSS sg13_lv_nmos w=2u l=1u $ weak inversion, 0.5 V at 10 uA
 
 .ends bias
