@@ -5,12 +5,12 @@
 * ten sink units of the conveyor's array, degeneration scaled the same way
 xhg HGC VBN HGS VSS sg13_lv_nmos w=100u l=1u ng=10
 xhg_degen HGS VSS VSS rsil w=2u l=285.71u
-* long cascode, a quarter of the sink density, for the least conductance on the shaper input
-xhg_cas HG VCN HGC VSS sg13_lv_nmos w=400u l=2u ng=10
+* cascode on the shaper input
+xhg_cas HG VCN HGC VSS sg13_lv_nmos w=100u l=0.5u ng=10
 
 * LG, 12.5 uA
 xlg LGC VBN LGS VSS sg13_lv_nmos w=12.5u l=1u ng=1
 xlg_degen LGS VSS VSS rsil w=1u l=1142.86u
-xlg_cas LG VCN LGC VSS sg13_lv_nmos w=50u l=2u ng=1
+xlg_cas LG VCN LGC VSS sg13_lv_nmos w=12.5u l=0.5u ng=1
 
 .ends replica

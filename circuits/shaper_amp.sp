@@ -68,10 +68,10 @@ xmrb4 gatep regdp VSS VSS sg13_lv_nmos w=5u l=2u
 * CM sense, two degenerated pairs against VCM
 xms1 cmsense OUTP cms1 VSS sg13_lv_nmos w=10u l=0.5u $ 10 uA, same density as the input pair
 xms2 cmref VCM cms2 VSS sg13_lv_nmos w=10u l=0.5u
-xrs12 cms1 cms2 VSS rsil w=0.5u l=2858u $ 40 kOhm, linear over the full swing and a slower CM loop
+xrs12 cms1 cms2 VSS rsil w=0.5u l=1429u $ 20 kOhm, linear over the full output swing
 xms3 cmsense OUTN cms3 VSS sg13_lv_nmos w=10u l=0.5u
 xms4 cmref VCM cms4 VSS sg13_lv_nmos w=10u l=0.5u
-xrs34 cms3 cms4 VSS rsil w=0.5u l=2858u
+xrs34 cms3 cms4 VSS rsil w=0.5u l=1429u
 xmt1 cms1 vtail VSS VSS sg13_lv_nmos w=5u l=2u $ 10 uA each
 xmt2 cms2 vtail VSS VSS sg13_lv_nmos w=5u l=2u
 xmt3 cms3 vtail VSS VSS sg13_lv_nmos w=5u l=2u

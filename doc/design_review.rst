@@ -75,3 +75,14 @@ run that now covers it. Severity says what the case would have cost.
      - eats the trim budget
      - Average N pulses a reading, verify the code and both neighbours and keep the best.
      - ``test_noisy_readings_averaged_over_256_pulses_land_within_one_lsb``.
+   * - DR-11
+     - The planned M-2M trim divider at 4 pC. The feed rests at 1.3 uA and each ladder node carries about 40 fF, so
+       the low bits lag the pulse. A scratch simulation of the ladder at typical kept 0.66 of bit 0's share at the
+       peak and made the code 31 to 32 step 0.65% (four LSB) instead of 0.164%. The case held.
+     - blocks a row
+     - Five whole fingers split by 64 identical cascode units switched in binary groups, so the split node settles
+       like a finger's own cascode.
+     - ``trim_step`` bench, code 31 to 32 at the peak of a 4 pC pulse, every corner (row ``trim_step_at_peak``).
+
+DR-1 to DR-10 come from the first review of the plan and DR-11 from a second one. Each was entered here after the
+shortest run that shows it, where its part exists.
