@@ -1,4 +1,4 @@
-* conductance: small-signal conductance that the mirror, trim and replica leave on each shaper input
+* conductance: small-signal conductance and capacitance that mirror, trim and replica leave on each shaper input
 .include ../circuits/channel.sp
 
 vsupply supply 0 {vdd}
@@ -19,18 +19,24 @@ vbit4 b4 0 0
 cpmt in 0 10p
 rpmt in 0 1meg
 
-* shaper inputs at their resting level, each probed in turn
+* shaper inputs at their resting level, each probed in turn; capacitance at 1 MHz
 vhg hg 0 dc 0.5 ac 1
 vlg lg 0 dc 0.5 ac 0
 
 .control
-ac dec 1 1k 1k
-let g_hg = abs(real(-i(vhg))) * 1e6
+ac dec 1 1k 10meg
+let into = -vhg#branch
+let g_hg = abs(real(into[0])) * 1e6
+let c_hg = imag(into[3]) / (2 * pi * 1e6) * 1e12
 echo "conductance_us = $&g_hg"
+echo "hg_input_pf = $&c_hg"
 destroy all
 alter vhg ac=0
 alter vlg ac=1
-ac dec 1 1k 1k
-let g_lg = abs(real(-i(vlg))) * 1e6
+ac dec 1 1k 10meg
+let into = -vlg#branch
+let g_lg = abs(real(into[0])) * 1e6
+let c_lg = imag(into[3]) / (2 * pi * 1e6) * 1e12
 echo "conductance_us = $&g_lg"
+echo "lg_input_pf = $&c_lg"
 .endc

@@ -13,4 +13,9 @@ xlg LGC VBN LGS VSS sg13_lv_nmos w=12.5u l=1u ng=1
 xlg_degen LGS VSS VSS rsil w=1u l=1142.86u
 xlg_cas LG VCN LGC VSS sg13_lv_nmos w=12.5u l=0.5u ng=1
 
+* LG input dummy
+* An off cascode makes up the drain of the 87.5 um that the HG cascode has more, so the NMOS
+* share of the two input capacitances tracks over temperature.
+xlg_dummy LG VSS VSS VSS sg13_lv_nmos w=87.5u l=0.5u ng=9
+
 .ends replica
