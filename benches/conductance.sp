@@ -24,6 +24,13 @@ vhg hg 0 dc 0.5 ac 1
 vlg lg 0 dc 0.5 ac 0
 
 .control
+* the kit computes drain junctions when ad is left unset; they must carry capacitance
+op
+let hg_cascode_cjd_ff = @n.xcore.xmirror.xhg_cas.nsg13_lv_pmos[cjd] * 1e15
+let replica_cascode_cjd_ff = @n.xcore.xreplica.xhg_cas.nsg13_lv_nmos[cjd] * 1e15
+echo "hg_cascode_cjd_ff = $&hg_cascode_cjd_ff"
+echo "replica_cascode_cjd_ff = $&replica_cascode_cjd_ff"
+
 ac dec 1 1k 10meg
 let into = -vhg#branch
 let g_hg = abs(real(into[0])) * 1e6
