@@ -1,0 +1,81 @@
+"""Datasheet plots from the logs of a signoff run: python -m frontend.plots BUILD_FOLDER OUT_FOLDER."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from .measure import line_fit, read_values
+
+CORNERS = ["typ_1p20V_27C", "slow_1p14V_85C", "slow_1p14V_m20C", "fast_1p26V_m20C"]
+
+
+def peaks(log, count):
+    values = read_values(log.read_text(), [f"{kind}{index}" for kind in ("q", "hg", "lg") for index in range(count)])
+    return [np.array([values[f"{kind}{index}"] for index in range(count)]) for kind in ("q", "hg", "lg")]
+
+
+def linearity(spec, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        log = spec / "linearity" / corner / "run.log"
+        if log.exists():
+            charges, _, low = peaks(log, 8)
+            slope, intercept = line_fit(charges, low)
+            residual = (low - (slope * charges + intercept)) / (slope * charges.max() + intercept) * 100
+            axes.plot(charges, residual, marker="o", label=corner)
+    axes.set_xlabel("anode charge (pC)")
+    axes.set_ylabel("LG deviation from line (% FS)")
+    axes.set_title("LG linearity, schematic, linearity bench", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "lg_linearity.png")
+
+
+def flatness(spec, out):
+    charges, high, low = peaks(spec / "flatness" / "typ_1p20V_27C" / "run.log", 7)
+    slope_ratio = line_fit(charges, high)[0] / line_fit(charges, low)[0]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.semilogx(charges, (high / low / slope_ratio - 1) * 100, marker="o")
+    axes.axhline(0.3, color="grey", linestyle="--")
+    axes.axhline(-0.3, color="grey", linestyle="--")
+    axes.set_xlabel("anode charge (pC)")
+    axes.set_ylabel("HG/LG peak ratio against slope ratio (%)")
+    axes.set_title("Ratio flatness at typical, schematic, flatness bench", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "ratio_flatness.png")
+
+
+def trim(spec, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for position, corner in enumerate(CORNERS):
+        for log in sorted((spec / "trim").glob(f"{corner}_sample_*/command.log")):
+            values = read_values(log.read_text(), ["untrimmed_error_pct", "ratio_error_pct"])
+            axes.plot([position - 0.15, position + 0.15], [values["untrimmed_error_pct"], values["ratio_error_pct"]],
+                      color="tab:blue", alpha=0.4, marker="o", markersize=3)
+    axes.axhspan(-0.5, 0.5, color="tab:green", alpha=0.1)
+    axes.set_xticks(range(len(CORNERS)), [re.sub(r"_", "\n", corner, count=1) for corner in CORNERS], fontsize=7)
+    axes.set_ylabel("ratio error from 8.00 (%)")
+    axes.set_title("Untrimmed (left) and trimmed (right), 10 samples, trim bench", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "ratio_trim.png")
+
+
+def main(build, out):
+    spec, out = Path(build) / "spec", Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    linearity(spec, out)
+    flatness(spec, out)
+    trim(spec, out)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
