@@ -51,9 +51,81 @@ Pins
 Results
 -------
 
-RESULTS_TABLE
+The table below holds every row of the specification and of the project's own configuration, per corner, from the
+whole ``signoff run signoff/frontend.toml`` of this design on the schematic. The rows that are not met are listed in
+``signoff/pending`` with their reasons.
+
+.. include:: results.rst
+
+.. image:: plots/ratio_trim.png
+
+.. image:: plots/ratio_flatness.png
+
+.. image:: plots/lg_linearity.png
+
+The plots come from the logs of the same run, by ``make plots``.
 
 Design-review runs
 ------------------
 
-RUNS_TABLE
+Each design-review case has a run that prints what it needs, beside the rows. These figures are from the same run,
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Printed by
+     - typ_1p20V_27C
+     - slow_1p14V_85C
+     - slow_1p14V_m20C
+     - fast_1p26V_m20C
+   * - least IN at the 50 pC peak (V)
+     - ``linearity``
+     - 0.195
+     - 0.206
+     - 0.116
+     - 0.194
+   * - least DRAIN at the 50 pC peak (V)
+     - ``linearity``
+     - 0.643
+     - 0.517
+     - 0.494
+     - 0.757
+   * - least Vds of the conveyor sink (V)
+     - ``linearity``
+     - 0.104
+     - 0.105
+     - 0.053
+     - 0.108
+   * - least Vsd of the LG finger (V)
+     - ``linearity``
+     - 0.100
+     - 0.078
+     - 0.063
+     - 0.146
+   * - least Vsd of the LG cascode (V)
+     - ``linearity``
+     - 0.256
+     - 0.223
+     - 0.223
+     - 0.295
+   * - HG peak at 50 pC, saturated (V)
+     - ``linearity``
+     - 0.754
+     - 0.680
+     - 0.609
+     - 0.837
+
+At slow cold the conveyor sink is left with 53 mV at the 50 pC peak and the LG fingers with 63 mV, so both leave
+saturation for a few nanoseconds. The LG linearity row still holds there (0.34% of full scale), but this is where the
+headroom of the plan is thinnest.
+
+The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot. The largest sources, referred to the
+input, are the HG mirror copy (1.76 fC), the mirror diode (1.21 fC), the induced gate noise of the HG copy (1.07 fC)
+and of the diode (0.74 fC), the HG replica's degeneration resistor (0.83 fC) and each feedback resistor (0.62 fC).
+The plan's budget left out the induced gate noise of the large mirror devices.
+
+The trim bench prints, for each sample, the code chosen at typical, the untrimmed and trimmed error at typical and
+the same at the corner (``command.log`` of each run). Every drain junction carries capacitance in the operating
+point (``conductance`` bench, 236 fF on the HG mirror cascode at typical).

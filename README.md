@@ -23,7 +23,37 @@ and carries no clocked logic: the trim code is six static pins.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, in the whole `signoff run signoff/frontend.toml` of this commit (CI's
+run; `build/signoff/frontend/spec/table.md` holds the full table). No figure comes from the model or from an
+extracted layout yet, because neither is built. Worst means the worst corner or sample of the row.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| HG full scale at 6.25 pC and LG at 50 pC, typical | 0.28 to 0.44 V | 0.283 V (HG) | typ_1p20V_27C | met |
+| the same, every corner | 0.25 to 0.48 V | 0.256 V (HG) | fast_1p26V_m20C | met |
+| ratio after trim, 10 samples a corner | within 0.5% | -0.69% | slow_1p14V_85C, sample 9 | pending |
+| ratio before trim (stretch, reported) | none | -0.23 to +1.42% | all | printed |
+| ratio flatness, 0.2 to 5 pC | 0.3% | 0.225% | typ_1p20V_27C | met |
+| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.67% | fast_1p26V_m20C | met |
+| HG noise, estimated from .noise | 3 fC | 3.63 fC | slow_1p14V_85C | pending |
+| HG noise, stretch | 1.5 fC | 3.63 fC | slow_1p14V_85C | printed |
+| differential phase margin, both shapers in place | 60 deg | 75.3 deg | fast_1p26V_m20C | met |
+| common-mode phase margin, both shapers in place | 55 deg | 69.2 deg | fast_1p26V_m20C | met |
+| bias start-up from a 1 us supply ramp | 2 us | 0.94 us | slow_1p14V_m20C | met |
+| power at rest | 6.5 mW | 3.89 mW | typ_1p20V_27C | met |
+| model against transistors, LG peak | 2% | none | | pending, model not built |
+
+The project's own rows keep the design-review cases (see `doc/design_review.rst`).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| trim span, code 0 and code 63 against 32 | beyond -5% and +5% | -5.27% and +5.09% | fast cold, slow cold | met |
+| code 31 to 32 step at the peak of 4 pC | 0.12 to 0.21% | 0.154 to 0.193% | all | met |
+| 0.2 pC ratio at ten times tighter tolerance | 0.03% | 0.0004% | typ_1p20V_27C | met |
+| mirror compression, 0.2 to 2.75 mA | 0.2% | 0.46% | fast_1p26V_m20C | pending |
+| conductance on a shaper input | 0.5 uS | 1.62 uS (HG) | fast_1p26V_m20C | pending |
+
+The plots in `doc/plots/` are made by `make plots` (`python/frontend/plots.py`) from the logs of that run.
 
 ## Using it
 
@@ -38,7 +68,8 @@ ends in SIGNOFF FAIL, because the rows in `signoff/pending` are not met yet (see
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
-RUN_TIMES
+The whole `signoff run` took 13.7 minutes of wall time on 8 cores (106 minutes of processor time). The trim bench is
+the longest: each of its 40 runs takes 127 to 156 s, in three ngspice processes of five transients in all.
 
 ## Layout of the repository
 
