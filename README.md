@@ -23,8 +23,8 @@ and carries no clocked logic: the trim code is six static pins.
 
 ## Results
 
-Every figure below is from the schematic, in the whole `signoff run signoff/frontend.toml` of this commit (CI's
-run; `build/signoff/frontend/spec/table.md` holds the full table). No figure comes from the model or from an
+Every figure below is from the schematic, in the whole `signoff run signoff/frontend.toml` of this design
+(`build/signoff/frontend/spec/table.md` holds the full table after a run, and `doc/results.rst` each corner). No figure comes from the model or from an
 extracted layout yet, because neither is built. Worst means the worst corner or sample of the row.
 
 | Row | Limit | Worst | Where | Status |
@@ -59,7 +59,7 @@ The plots in `doc/plots/` are made by `make plots` (`python/frontend/plots.py`) 
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
 IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today the run
-ends in SIGNOFF FAIL, because the rows in `signoff/pending` are not met yet (see below).
+ends in SIGNOFF OPEN, which is not a sign-off: every item that fails stands in `signoff/pending` (see below).
 
 | Command | What it does |
 |---|---|
