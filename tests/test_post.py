@@ -1,0 +1,67 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from frontend import post
+from frontend.measure import MeasurementError, ratio_deviation_percent
+from frontend.trim_bench import SLOT_NS, bit_sources, pulse_points
+
+CASES = Path(__file__).parent / "cases"
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)", capsys.readouterr().out)}
+
+
+def test_flatness_known_answer(capsys):
+    post.flatness((CASES / "flatness_log.txt").read_text())
+    printed = figures(capsys)
+    charges = np.array([0.2, 0.4, 0.8, 1.6, 3.2, 4.8, 6.4])
+    high = 0.05 * charges
+    low = np.array([1.25e-3, 2.5e-3, 5e-3, 1e-2, 2e-2, 3e-2, 4.02e-2])
+    assert printed["ratio_deviation_pct"] == pytest.approx(ratio_deviation_percent(charges, high, low), rel=1e-4)
+    assert printed["tight_shift_pct"] == pytest.approx(0.008, rel=1e-3)
+
+
+def test_flatness_with_a_missing_peak_fails():
+    text = re.sub(r"(?m)^lg4 = .*\n", "", (CASES / "flatness_log.txt").read_text())
+    with pytest.raises(MeasurementError):
+        post.flatness(text)
+
+
+def test_noise_sources_ranked_and_bare_names_dropped(capsys):
+    post.noise((CASES / "noise_log.txt").read_text(), shown=3)
+    lines = capsys.readouterr().out.strip().split("\n")
+    assert [line.split()[-1] for line in lines] == ["n.xdut.xcore.xmirror.xhg.nsg13_lv_pmos_idid",
+                                                    "n.xdut.xcore.xmirror.xdiode.nsg13_lv_pmos_idid",
+                                                    "n.xdut.xcore.xmirror.xhg.nsg13_lv_pmos_igig"]
+    assert float(lines[0].split()[2]) == pytest.approx(8.4e-5 / 4.8e-2 * 1000, rel=1e-3)
+
+
+def test_noise_without_sources_fails():
+    with pytest.raises(MeasurementError):
+        post.noise("hg_volts_per_pc = 0.048\nonoise_total = 1e-4\n")
+
+
+def test_trim_pins_follow_each_slot():
+    codes = [31, 32, 63]
+    lines = bit_sources(codes).split("\n")
+    for bit in range(6):
+        source = next(line for line in lines if line.startswith(f"vbit{bit} "))
+        levels = [int(level) for level in re.findall(r"\{(\d)\*vdd\}", source)]
+        # a level at time zero, then a pair at each change, then the end
+        expected = [codes[0] >> bit & 1]
+        for before, after in zip(codes, codes[1:]):
+            if (before >> bit & 1) != (after >> bit & 1):
+                expected += [before >> bit & 1, after >> bit & 1]
+        assert levels == expected + [codes[-1] >> bit & 1]
+
+
+def test_pulses_carry_their_charge():
+    points = pulse_points([16, 48], (0.5, 4.0)).split()
+    peaks = [float(value[:-1]) * 1e-3 for value in points[3::6]]
+    starts = [float(value[:-1]) for value in points[0::6]]
+    assert [peak * 20e-9 for peak in peaks] == pytest.approx([0.5e-12, 4e-12, 0.5e-12, 4e-12])
+    assert starts == [300, 600, SLOT_NS + 300, SLOT_NS + 600]
