@@ -2,7 +2,7 @@
 .subckt conveyor IN DRAIN VG VBN VSS
 
 * common gate
-* W/L 850 for about 180 Ohm at rest and 50 Ohm at the 2.75 mA peak, so IN falls only 0.12 V
+* W/L 850 for about 200 Ohm at rest; IN falls about 0.17 V at the 2.75 mA peak
 xcg DRAIN VG IN VSS sg13_lv_nmos w=110u l=0.13u ng=20
 
 * bias sink, 200 uA

@@ -2,11 +2,12 @@
 .subckt mirror VDD DRAIN HG LG VCP
 
 * Every finger is 2u/1u with its own 4u/0.5u cascode at VCP (a quarter of the finger's
-* current density). The common gate is the diode cascode's drain, so every finger sits at
-* the same Vsd at every current and the ratio is set by finger counts alone.
+* current density). The common gate is the diode cascode's drain, so the diode fingers sit
+* near the output fingers' Vsd and the ratio is set by finger counts. At rest the diode
+* cascode runs close to triode, which bends the LG over diode gain by up to 0.46%.
 
 * diode, 760 fingers
-xdiode DIODE DRAIN VDD VDD sg13_lv_pmos w=1520u l=1u ng=760
+xdiode DIODE DRAIN VDD VDD sg13_lv_pmos w=1520u l=1u ng=760 $ 2u/1u fingers, ratio sigma about 0.35%
 xdiode_cas DRAIN VCP DIODE VDD sg13_lv_pmos w=3040u l=0.5u ng=760
 
 * high gain, 380 fingers (1/2)
