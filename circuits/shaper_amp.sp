@@ -9,14 +9,14 @@
 xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u $ 10 uA diode, long to cut DIBL
 xmb1 vbp IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
 xmp0 vbpx vbp VDD VDD sg13_lv_pmos w=10u l=1u $ top-source unit, 20 uA
-xmp0c vbp vbpc vbpx VDD sg13_lv_pmos w=10u l=1u $ holds the unit at the top-source drain voltage
+xmp0c vbp vbpc vbpx VDD sg13_lv_pmos w=20u l=1u ng=2 $ holds the unit at the top-source drain voltage
 
 * tail replica
 * The tail is close to triode at slow cold, so its gate comes from a replica
 * input device at VCM stacked on a replica tail. The main tail then carries
 * its exact ratio at the resting common mode, saturated or not.
 xmp1 repx vbp VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
-xmp1c vtail vbpc repx VDD sg13_lv_pmos w=10u l=1u $ cascode unit, as xmp0c
+xmp1c vtail vbpc repx VDD sg13_lv_pmos w=20u l=1u ng=2 $ cascode unit, as xmp0c
 xmri vtail VCM reptail VSS sg13_lv_nmos w=20u l=0.5u ng=2 $ input pair density, 1 uA/um
 xmrt reptail vtail VSS VSS sg13_lv_nmos w=10u l=2u ng=2 $ tail density, 2 uA/um
 
@@ -27,8 +27,8 @@ xrbn ncasrc VSS VSS rsil w=0.5u l=643u $ 9 kOhm, 0.18 V across the sinks
 
 * PMOS cascode bias
 xmb2 vbpc IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
-xmbp vbpc vbpc pcasrc VDD sg13_lv_pmos w=10u l=1u $ cascode density, 2 uA/um
-xrbp VDD pcasrc VSS rsil w=0.5u l=1250u $ 17.5 kOhm, 0.35 V across the top sources
+xmbp vbpc vbpc pcasrc VDD sg13_lv_pmos w=20u l=1u ng=2 $ cascode density, 1 uA/um
+xrbp VDD pcasrc VSS rsil w=0.5u l=1071u $ 15 kOhm, 0.3 V across the top sources, 0.36 V at slow hot
 
 * input pair and tail
 xm1 foldn INP tail VSS sg13_lv_nmos w=320u l=0.5u ng=32 $ 320 uA, weak inversion for gm and headroom
@@ -40,14 +40,17 @@ xmtp1 foldn vbp VDD VDD sg13_lv_pmos w=280u l=1u ng=28 $ 560 uA, 28x unit
 xmtp2 foldp vbp VDD VDD sg13_lv_pmos w=280u l=1u ng=28
 
 * PMOS cascodes
-xmcp1 OUTN vbpc foldn VDD sg13_lv_pmos w=120u l=1u ng=12 $ 240 uA
-xmcp2 OUTP vbpc foldp VDD sg13_lv_pmos w=120u l=1u ng=12
+* The cascodes and every unit cascoded at vbpc run at 1 uA/um, so OUTP stays
+* saturated up to about 0.6 V at slow hot. Denser cascodes compress the HG peak
+* there, and wider ones add noise at the fold nodes.
+xmcp1 OUTN vbpc foldn VDD sg13_lv_pmos w=240u l=1u ng=24 $ 240 uA, 1 uA/um for a low saturation voltage
+xmcp2 OUTP vbpc foldp VDD sg13_lv_pmos w=240u l=1u ng=24
 
 * NMOS cascodes and CM-controlled sinks
 * OUTN sinks the whole anode current plus the load charge, so the sinks run at
 * 240 uA and the cascodes are regulated to get the gain back.
-xmcn1 OUTN gaten sinkn VSS sg13_lv_nmos w=60u l=0.5u ng=12 $ 240 uA
-xmcn2 OUTP gatep sinkp VSS sg13_lv_nmos w=60u l=0.5u ng=12
+xmcn1 OUTN gaten sinkn VSS sg13_lv_nmos w=120u l=0.5u ng=24 $ 240 uA, 2 uA/um for a low saturation voltage
+xmcn2 OUTP gatep sinkp VSS sg13_lv_nmos w=120u l=0.5u ng=24
 xmsk1 sinkn CMI VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 $ 6x the CMO diode, short for a fast CMO node
 xmsk2 sinkp CMI VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12
 
@@ -77,16 +80,16 @@ xmt2 cms2 vtail VSS VSS sg13_lv_nmos w=5u l=2u
 xmt3 cms3 vtail VSS VSS sg13_lv_nmos w=5u l=2u
 xmt4 cms4 vtail VSS VSS sg13_lv_nmos w=5u l=2u
 xmpa sensex cmsense VDD VDD sg13_lv_pmos w=10u l=0.5u $ 20 uA, short for a fast cmsense node
-xmpac cmsense vbpc sensex VDD sg13_lv_pmos w=10u l=1u $ cascode unit
+xmpac cmsense vbpc sensex VDD sg13_lv_pmos w=20u l=1u ng=2 $ cascode unit
 xmpb refx cmref VDD VDD sg13_lv_pmos w=10u l=0.5u $ matching load on the reference side
-xmpbc cmref vbpc refx VDD sg13_lv_pmos w=10u l=1u
+xmpbc cmref vbpc refx VDD sg13_lv_pmos w=20u l=1u ng=2
 
 * CM error output
 * Every PMOS here and in the bias units is cascoded at vbpc, so all of them sit
 * at the top-source drain voltage. The CM offset is the residue of the folded
 * current balance divided by the CMFB transconductance.
 xmpc cmox cmsense VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 $ 40 uA at balance
-xmpcc CMO vbpc cmox VDD sg13_lv_pmos w=20u l=1u ng=2 $ two cascode units
+xmpcc CMO vbpc cmox VDD sg13_lv_pmos w=40u l=1u ng=4 $ two cascode units
 xmnd ndx CMO VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ sink density, 4 uA/um
 xmndc CMO vbnc ndx VSS sg13_lv_nmos w=20u l=2u ng=4 $ same drain voltage as the sinks
 

@@ -12,3 +12,9 @@
 - **Slewing on the pulse edge.** OUTN sinks the anode current and the load charge, so the sinks run at 240 uA.
 - **White noise 3.6 nV/sqrt(Hz) against a 3 nV aim.** The top sources and sinks give over half the noise power in
   0.3 V of headroom. Referred to charge it is about 0.2 fC.
+- **HG compression at slow hot.** With 0.19 V out at slow hot the PMOS cascode on OUTP ran in triode and the NMOS
+  cascode on OUTN sat at its edge, so the loop gain fell from 54 to 45 dB and HG lost 0.23% per pC between 0.5 and
+  4 pC. The PMOS cascodes and their bias units were doubled in width, the NMOS cascodes too, and 50 mV moved from the
+  top sources to the cascodes (`xrbp` 15 kOhm). The loss is now 0.17%. More tail current made it worse (0.51%) and
+  lowered the output CM. What is left is dynamic: the input pair sees about 42 mV on the 4 pC edge and the input common
+  mode moves 0.1 V, because the signal drives INP alone.
