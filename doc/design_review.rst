@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and got only the requirements and the plan. Each row is a
-case they worked through and could show failing, the fix that went into the plan or the design, and the test or
-run that now covers it. Severity says what the case would have cost.
+Each row is a case worked through the plan by reading, against the requirements alone, that could be shown to fail.
+Beside it stand the fix that went into the plan or the design and the test or run that now covers it. Severity says
+what the case would have cost.
 
 .. list-table::
    :header-rows: 1
