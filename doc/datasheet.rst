@@ -52,7 +52,7 @@ Results
 -------
 
 The table below holds every row of the specification and of the project's own configuration, per corner, from the
-whole ``signoff run signoff/frontend.toml`` of this design on the schematic. The rows that are not met are listed in
+``.ci/run`` of commit 45dfd7c (the whole ``signoff run signoff/frontend.toml``) on the schematic. The rows that are not met are listed in
 ``signoff/pending`` with their reasons.
 
 .. include:: results.rst
@@ -68,8 +68,8 @@ The plots come from the logs of the same run, by ``make plots``.
 Design-review runs
 ------------------
 
-Each design-review case has a run that prints what it needs, beside the rows. These figures are from the same run,
-on the schematic.
+Each design-review case has a run that prints what it needs, beside the rows. These figures are from the same
+``.ci/run``, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,8 @@ on the schematic.
    * - least DRAIN at the 50 pC peak (V)
      - ``linearity``
      - 0.643
-     - 0.517
-     - 0.494
+     - 0.516
+     - 0.493
      - 0.757
    * - least Vds of the conveyor sink (V)
      - ``linearity``
@@ -106,19 +106,25 @@ on the schematic.
      - 0.146
    * - least Vsd of the LG cascode (V)
      - ``linearity``
-     - 0.256
-     - 0.223
-     - 0.223
-     - 0.295
+     - 0.258
+     - 0.225
+     - 0.225
+     - 0.296
    * - HG peak at 50 pC, saturated (V)
      - ``linearity``
-     - 0.754
-     - 0.680
-     - 0.609
-     - 0.837
+     - 0.766
+     - 0.688
+     - 0.618
+     - 0.852
+   * - HG and LG input capacitance at 1 MHz (pF)
+     - ``conductance``
+     - 1.14, 1.18
+     - 1.12, 1.21
+     - 1.02, 1.20
+     - 1.20, 1.15
 
 At slow cold the conveyor sink is left with 53 mV at the 50 pC peak and the LG fingers with 63 mV, so both leave
-saturation for a few nanoseconds. The LG linearity row still holds there (0.34% of full scale), but this is where the
+saturation for a few nanoseconds. The LG linearity row still holds there (0.37% of full scale), but this is where the
 headroom of the plan is thinnest.
 
 The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot. The largest sources, referred to the

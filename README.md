@@ -23,23 +23,24 @@ and carries no clocked logic: the trim code is six static pins.
 
 ## Results
 
-Every figure below is from the schematic, in the whole `signoff run signoff/frontend.toml` of this design
-(`build/signoff/frontend/spec/table.md` holds the full table after a run, and `doc/results.rst` each corner). No figure comes from the model or from an
-extracted layout yet, because neither is built. Worst means the worst corner or sample of the row.
+Every figure below is from the schematic, in the `.ci/run` of commit 45dfd7c (the whole
+`signoff run signoff/frontend.toml`, which ended in SIGNOFF OPEN). `doc/results.rst` holds each corner of that run. No
+figure comes from the model or from an extracted layout yet, because neither is built. Worst means the worst corner or
+sample of the row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | HG full scale at 6.25 pC and LG at 50 pC, typical | 0.28 to 0.44 V | 0.283 V (HG) | typ_1p20V_27C | met |
 | the same, every corner | 0.25 to 0.48 V | 0.256 V (HG) | fast_1p26V_m20C | met |
-| ratio after trim, 10 samples a corner | within 0.5% | -0.69% | slow_1p14V_85C, sample 9 | pending |
-| ratio before trim (stretch, reported) | none | -0.23 to +1.42% | all | printed |
-| ratio flatness, 0.2 to 5 pC | 0.3% | 0.225% | typ_1p20V_27C | met |
-| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.67% | fast_1p26V_m20C | met |
-| HG noise, estimated from .noise | 3 fC | 3.63 fC | slow_1p14V_85C | pending |
-| HG noise, stretch | 1.5 fC | 3.63 fC | slow_1p14V_85C | printed |
-| differential phase margin, both shapers in place | 60 deg | 75.3 deg | fast_1p26V_m20C | met |
-| common-mode phase margin, both shapers in place | 55 deg | 69.2 deg | fast_1p26V_m20C | met |
-| bias start-up from a 1 us supply ramp | 2 us | 0.94 us | slow_1p14V_m20C | met |
+| ratio after trim, 10 samples a corner | within 0.5% | -0.578% | slow_1p14V_85C, sample 9 | pending, 1 of 40 outside |
+| ratio before trim (stretch, reported) | none | -0.12 to +1.45% | all | printed |
+| ratio flatness, 0.2 to 5 pC | 0.3% | 0.191% | typ_1p20V_27C | met |
+| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.68% | fast_1p26V_m20C | met |
+| HG noise, estimated from .noise | 3 fC | 3.62 fC | slow_1p14V_85C | pending |
+| HG noise, stretch | 1.5 fC | 3.62 fC | slow_1p14V_85C | printed |
+| differential phase margin, both shapers in place | 60 deg | 71.9 deg | fast_1p26V_m20C | met |
+| common-mode phase margin, both shapers in place | 55 deg | 76.3 deg | fast_1p26V_m20C | met |
+| bias start-up from a 1 us supply ramp | 2 us | 0.94 us | typ_1p20V_27C | met |
 | power at rest | 6.5 mW | 3.89 mW | typ_1p20V_27C | met |
 | model against transistors, LG peak | 2% | none | | pending, model not built |
 
@@ -68,8 +69,9 @@ ends in SIGNOFF OPEN, which is not a sign-off: every item that fails stands in `
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
-The whole `signoff run` took 13.7 minutes of wall time on 8 cores (106 minutes of processor time). The trim bench is
-the longest: each of its 40 runs takes 127 to 156 s, in three ngspice processes of five transients in all.
+That `.ci/run` took 12.5 minutes of wall time on 8 cores (96 minutes of processor time), nearly all of it in
+`signoff run`. The trim bench is the longest: each of its 40 runs took 116 to 136 s, in three ngspice processes of
+five transients in all.
 
 ## Layout of the repository
 

@@ -17,4 +17,8 @@ shaper devices, which spreads the drift by about 0.2%.
 3. The same ten samples with mismatch switched off in the shaper amplifiers gave -0.28 to -0.55%, so the remaining
    -0.44% of the nominal part is the HG shaper's static error at slow hot.
 
-**Next.** More open-loop gain in the shaper at slow hot, where it is 54 dB. The row stays pending.
+4. Wider output cascodes in the shaper amplifier, for headroom at 0.19 V out (see the shaper note): the HG loss per pC
+   at slow hot went from 0.23% to 0.17%, and the whole run then had one sample of forty outside, -0.58% at slow hot.
+
+**Next.** What is left of the HG compression is dynamic (the input pair sees about 42 mV on the 4 pC edge, and the
+input common mode moves 0.1 V). The row stays pending.
