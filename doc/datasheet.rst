@@ -132,6 +132,13 @@ input, are the HG mirror copy (1.76 fC), the mirror diode (1.21 fC), the induced
 and of the diode (0.74 fC), the HG replica's degeneration resistor (0.83 fC) and each feedback resistor (0.62 fC).
 The plan's budget left out the induced gate noise of the large mirror devices.
 
+The trim bench chooses the code at typical with the run's own mismatch draw, by a typical header made from the
+corner's header with its seed line kept. ``tests/test_seed.py`` checks that this keeps the draw: it runs ngspice on
+three devices under a slow-hot mismatch header and under the typical header made from it, compares each device's
+``delvto`` and ``factuo`` (equal), and checks that another seed gives another draw. In the whole run the untrimmed
+error at typical printed by the typical-corner samples equals the one that the other corners' samples computed at
+typical, sample by sample.
+
 The trim bench prints, for each sample, the code chosen at typical, the untrimmed and trimmed error at typical and
 the same at the corner (``command.log`` of each run). Every drain junction carries capacitance in the operating
 point (``conductance`` bench, 236 fF on the HG mirror cascode at typical).
