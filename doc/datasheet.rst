@@ -137,7 +137,8 @@ corner's header with its seed line kept. ``tests/test_seed.py`` checks that this
 three devices under a slow-hot mismatch header and under the typical header made from it, compares each device's
 ``delvto`` and ``factuo`` (equal), and checks that another seed gives another draw. In the whole run the untrimmed
 error at typical printed by the typical-corner samples equals the one that the other corners' samples computed at
-typical, sample by sample.
+typical to within 0.0001%, sample by sample (0.52112% and 0.52108% for sample 1; the slot of code 32 differs
+between the two transients).
 
 The trim bench prints, for each sample, the code chosen at typical, the untrimmed and trimmed error at typical and
 the same at the corner (``command.log`` of each run). Every drain junction carries capacitance in the operating
