@@ -34,7 +34,7 @@ echo "replica_cascode_cjd_ff = $&replica_cascode_cjd_ff"
 ac dec 1 1k 10meg
 let into = -vhg#branch
 let g_hg = abs(real(into[0])) * 1e6
-let c_hg = imag(into[3]) / (2 * pi * 1e6) * 1e12
+let c_hg = imag(into[3]) / (2 * pi * real(frequency[3])) * 1e12
 echo "conductance_us = $&g_hg"
 echo "hg_input_pf = $&c_hg"
 destroy all
@@ -43,7 +43,7 @@ alter vlg ac=1
 ac dec 1 1k 10meg
 let into = -vlg#branch
 let g_lg = abs(real(into[0])) * 1e6
-let c_lg = imag(into[3]) / (2 * pi * 1e6) * 1e12
+let c_lg = imag(into[3]) / (2 * pi * real(frequency[3])) * 1e12
 echo "conductance_us = $&g_lg"
 echo "lg_input_pf = $&c_lg"
 .endc

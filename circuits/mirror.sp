@@ -21,7 +21,8 @@ xlg_cas LG VCP LGS VDD sg13_lv_pmos w=180u l=0.5u ng=45
 * LG input dummies
 * Off cascodes on LG make up the drain capacitance of the fingers that HG has more, so both
 * shaper inputs see the same loop gain. An off cascode carries less than an on one, so the
-* count (491, not 335) was set by the conductance bench's capacitance at 5 MHz at typical.
+* count (491, not 335) matches the two input capacitances at typical, which the conductance
+* bench prints.
 xlg_dummy LG VDD VDD VDD sg13_lv_pmos w=1964u l=0.5u ng=491
 
 .ends mirror
