@@ -3,7 +3,8 @@
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
-xmirror vdd drain hg lg vcp mirror
+xmirror vdd drain hg lg feed vcp mirror
+vfeed feed 0 0.5
 xbias vdd 0 ibhg iblg vcm vg vbn vcn vcp dump bias
 rbias_hg ibhg 0 50k
 rbias_lg iblg 0 50k

@@ -4,8 +4,8 @@
 * Everything but the two shapers, so the stability bench can open their loops in place.
 .subckt channel_core IN HG LG VCM IBHG IBLG B0 B1 B2 B3 B4 B5 VDD VSS
 xconveyor IN DRAIN VG VBN VSS conveyor
-xmirror VDD DRAIN HG LG VCP mirror
-xtrim VDD DRAIN LG DUMP VCP B0 B1 B2 B3 B4 B5 VSS trim
+xmirror VDD DRAIN HG LG FEED VCP mirror
+xtrim VDD FEED LG DUMP VCP B0 B1 B2 B3 B4 B5 VSS trim
 xreplica HG LG VBN VCN VSS replica
 xbias VDD VSS IBHG IBLG VCM VG VBN VCN VCP DUMP bias
 

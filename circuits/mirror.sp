@@ -1,5 +1,5 @@
-* mirror: low-voltage cascode PMOS mirror, 760 diode fingers to 380 HG and 45 LG
-.subckt mirror VDD DRAIN HG LG VCP
+* mirror: low-voltage cascode PMOS mirror, 760 diode fingers to 380 HG, 45 LG and 5 trim feed
+.subckt mirror VDD DRAIN HG LG FEED VCP
 
 * Every finger is 2u/1u with its own 4u/0.5u cascode at VCP (a quarter of the finger's
 * current density). The common gate is the diode cascode's drain, so the diode fingers sit
@@ -17,6 +17,11 @@ xhg_cas HG VCP HGS VDD sg13_lv_pmos w=1520u l=0.5u ng=380
 * low gain, 45 fingers (1/16 with the trim's 2.5 at mid code)
 xlg LGS DRAIN VDD VDD sg13_lv_pmos w=90u l=1u ng=45
 xlg_cas LG VCP LGS VDD sg13_lv_pmos w=180u l=0.5u ng=45
+
+* trim feed, 5 fingers
+* The trim's share sits in this array so that it tracks the diode like every other copy. Its
+* cascodes are the trim's split units, so FEED is a finger source node, not a drain.
+xfeed FEED DRAIN VDD VDD sg13_lv_pmos w=10u l=1u ng=5
 
 * LG input dummies
 * Off cascodes on LG make up the drain capacitance of the fingers that HG has more, so both

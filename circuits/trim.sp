@@ -1,33 +1,27 @@
 * trim: 6-bit binary trim of the LG mirror copy, five fingers split by switched cascodes
-.subckt trim VDD DRAIN LG DUMP VCP B0 B1 B2 B3 B4 B5 VSS
-
-* mirror group
-* Five whole fingers carry the full trim range, so the group tracks the diode over current,
-* temperature and corner. Narrow or stacked devices for the small weights drift by up to 2x
-* over corners (narrow) or lag the pulse badly (long stacks), so the binary division is done
-* by the cascodes below instead.
-xmirror shared DRAIN VDD VDD sg13_lv_pmos w=10u l=1u ng=5
+.subckt trim VDD FEED LG DUMP VCP B0 B1 B2 B3 B4 B5 VSS
 
 * cascode split
-* Every unit is one finger cascode (4u/0.5u) divided by 64, so the node "shared" sits where the
+* Five whole mirror fingers feed FEED (they sit in the mirror's array, so they track the diode over
+* current, temperature and corner). Every unit is one finger cascode (4u/0.5u) divided by 64, so FEED sits where the
 * fingers' own cascode sources sit and settles as fast. Bit k owns 2^k units towards LG and 2^k
 * towards DUMP, and exactly one side conducts. The spare unit always dumps, which keeps 64 units
 * on at every code and makes the LG share code/64.
 * Hold DUMP near the LG rest level (0.5 V). The split follows the drain voltage through the
 * cascodes' DIBL, and DUMP at VSS pulls every weight about 3% low.
-xspare DUMP VCP shared VDD sg13_lv_pmos w=0.3125u l=0.5u
-xlg0 LG gate_lg0 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=1
-xdump0 DUMP gate_dump0 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=1
-xlg1 LG gate_lg1 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=2
-xdump1 DUMP gate_dump1 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=2
-xlg2 LG gate_lg2 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=4
-xdump2 DUMP gate_dump2 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=4
-xlg3 LG gate_lg3 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=8
-xdump3 DUMP gate_dump3 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=8
-xlg4 LG gate_lg4 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=16
-xdump4 DUMP gate_dump4 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=16
-xlg5 LG gate_lg5 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=32
-xdump5 DUMP gate_dump5 shared VDD sg13_lv_pmos w=0.3125u l=0.5u m=32
+xspare DUMP VCP FEED VDD sg13_lv_pmos w=0.3125u l=0.5u
+xlg0 LG gate_lg0 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=1
+xdump0 DUMP gate_dump0 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=1
+xlg1 LG gate_lg1 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=2
+xdump1 DUMP gate_dump1 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=2
+xlg2 LG gate_lg2 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=4
+xdump2 DUMP gate_dump2 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=4
+xlg3 LG gate_lg3 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=8
+xdump3 DUMP gate_dump3 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=8
+xlg4 LG gate_lg4 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=16
+xdump4 DUMP gate_dump4 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=16
+xlg5 LG gate_lg5 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=32
+xdump5 DUMP gate_dump5 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=32
 
 * bit buffers
 xinv0n bit_n0 B0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
