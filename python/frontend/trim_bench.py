@@ -22,7 +22,9 @@ SECTIONS = [(r"\b(mos)_(ss|ff|tt|sf|fs)(_mismatch)?\b", r"\1_tt\3"), (r"\b(res|c
 
 # Each code has its own 700 ns slot in one transient: the pins switch at the start of the slot, the two pulses
 # follow at 300 and 600 ns, each peak is taken against its own baseline, and the run stops 100 ns after the last.
-SLOT_NS, PULSES_NS, BASELINE_NS, WINDOW_NS, EDGE_NS = 700, (300, 600), 50, 100, 1
+# A 0.2 ns step moved no ratio by more than 0.001% against 0.1 ns and takes 0.57 of the time. Slots of 500 ns moved
+# the ratio by up to 0.04%, so they stay at 700 ns.
+SLOT_NS, PULSES_NS, BASELINE_NS, WINDOW_NS, EDGE_NS, STEP_NS = 700, (300, 600), 50, 100, 1, 0.2
 
 STIMULUS = """
 .include {root}/circuits/channel.sp
@@ -75,7 +77,7 @@ def bit_sources(codes):
 
 def control(codes):
     stop = (len(codes) - 1) * SLOT_NS + PULSES_NS[-1] + 100
-    lines = [".control", f"tran 0.1n {stop}n 0 0.1n", "let hg = v(outhg_p) - v(outhg_n)", "let lg = v(outlg_p) - v(outlg_n)"]
+    lines = [".control", f"tran {STEP_NS}n {stop}n 0 {STEP_NS}n", "let hg = v(outhg_p) - v(outhg_n)", "let lg = v(outlg_p) - v(outlg_n)"]
     for slot, code in enumerate(codes):
         for gain in ("hg", "lg"):
             for index, delay in enumerate(PULSES_NS):
@@ -132,7 +134,12 @@ def main():
         return [seen[code] for code in codes]
 
     result = trim.trim(read)
-    at_corner = {reading.code: reading for reading in run_codes(corner_header, netlist, folder, "corner", list(dict.fromkeys([result.code, 32])))}
+
+    # At the typical corner the held and mid codes were just read by the verify pass on the same header.
+    if header == corner_header:
+        at_corner = seen
+    else:
+        at_corner = {reading.code: reading for reading in run_codes(corner_header, netlist, folder, "corner", list(dict.fromkeys([result.code, 32])))}
     held, middle = at_corner[result.code], at_corner[32]
     print(f"code = {result.code}")
     print(f"estimate = {result.estimate}")
