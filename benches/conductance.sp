@@ -19,9 +19,11 @@ vbit4 b4 0 0
 cpmt in 0 10p
 rpmt in 0 1meg
 
-* shaper inputs at their resting level, each probed in turn; capacitance at 1 MHz
-vhg hg 0 dc 0.5 ac 1
-vlg lg 0 dc 0.5 ac 0
+* Shaper inputs held at the one level where the shapers keep them during the pulse (expected
+* near VCM once the shaper rework lands), each probed in turn. Capacitance at 1 MHz.
+.param rest_level = 0.62
+vhg hg 0 dc {rest_level} ac 1
+vlg lg 0 dc {rest_level} ac 0
 
 .control
 * the kit computes drain junctions when ad is left unset; they must carry capacitance

@@ -1,30 +1,41 @@
-* mirror_sweep: LG over diode current gain of the mirror from 0.2 to 2.75 mA
+* mirror_sweep: LG over diode current gain of the mirror from the standing current to the 50 pC peak
 .include ../circuits/channel.sp
+
+* The shapers hold both inputs still at one level during the pulse, so HG and LG stay there at
+* every current. The level is expected near VCM once the shaper rework lands.
+.param rest_level = 0.62
+.param standing = 100u
+.csparam standing = {standing}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
 xmirror vdd drain hg lg feed vcp mirror
-vfeed feed 0 0.5
+xtrim vdd feed lg dump vcp b0 b1 b2 b3 b4 b5 0 trim
 xbias vdd 0 ibhg iblg vcm vg vbn vcn vcp dump bias
 rbias_hg ibhg 0 50k
 rbias_lg iblg 0 50k
 
-* conveyor current pulled from the diode
-idrain drain 0 0.2m
+* trim at mid code
+vbit5 b5 0 {vdd}
+vbit0 b0 0 0
+vbit1 b1 0 0
+vbit2 b2 0 0
+vbit3 b3 0 0
+vbit4 b4 0 0
 
-* outputs held at the shaper inputs' resting level, then at the LG full-scale level
-vhg hg 0 0.5
-vlg lg 0 0.5
+* conveyor current pulled from the diode
+idrain drain 0 {standing}
+
+vhg hg 0 {rest_level}
+vlg lg 0 {rest_level}
 
 .control
-foreach level 0.5 0.67
-  alter vlg dc=$level
-  dc idrain 0.2m 2.75m 0.01m
-  let gain = deriv(-i(vlg))
-  let inner = gain[2,252]
-  let change = abs(inner / inner[0] - 1) * 100
-  meas dc worst max change
-  echo "compression_pct = $&worst"
-  destroy all
-end
+let peak = standing + 2.5m
+dc idrain $&standing $&peak 10u
+let gain = deriv(-i(vlg))
+let last = length(gain) - 2
+let inner = gain[1,last]
+let change = abs(inner / inner[0] - 1) * 100
+meas dc worst max change
+echo "compression_pct = $&worst"
 .endc

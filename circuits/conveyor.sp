@@ -2,13 +2,14 @@
 .subckt conveyor IN DRAIN VG VBN VSS
 
 * common gate
-* W/L 850 for about 200 Ohm at rest; IN falls about 0.17 V at the 2.75 mA peak
+* W/L 850, about 360 Ohm at the 100 uA rest; IN falls about 0.17 V at the 2.6 mA peak
 xcg DRAIN VG IN VSS sg13_lv_nmos w=110u l=0.13u ng=20
 
-* bias sink, 200 uA
-* Twenty 10u/1u sink units in one device, so the replica and bias copies are units of the same array.
-xsink IN VBN SINK VSS sg13_lv_nmos w=200u l=1u ng=20
+* bias sink, 100 uA
+* Ten 10u/1u sink units in one device, so the replica and bias copies are units of the same array.
+* The standing current sets the mirror's shot noise, which is most of the HG noise.
+xsink IN VBN SINK VSS sg13_lv_nmos w=100u l=1u ng=10
 * 0.1 V of degeneration cuts the sink's noise current by a third
-xdegen SINK VSS VSS rsil w=2u l=142.86u
+xdegen SINK VSS VSS rsil w=1u l=142.86u $ 1 kOhm
 
 .ends conveyor
