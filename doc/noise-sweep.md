@@ -5,7 +5,7 @@ The HG noise at slow hot is dominated by the mirror. At rest every finger runs i
 and referred to the input the pair gives about 3 x 2qI_B. Their induced gate noise adds roughly a
 third on top. The mirror's share therefore follows the conveyor's standing current I_B, and the
 rest of the channel (shaper amplifier and feedback resistors, bias lines) leaves a floor of about
-4.8 fC^2 (2.2 fC) that none of the levers below touches.
+4.6 fC^2 (2.1 fC) that none of the levers below touches.
 
 The standing current is set by the conveyor sink (10u/1u units at 10 uA, 0.1 V of rsil
 degeneration), the replica's HG and LG sinks at 1/2 and 1/16 of it with the degeneration scaled the
@@ -57,6 +57,8 @@ netlists is the 100 uA row with 1u/0.5u fingers and the 2 um replica cascode.
 Three recorded attempts (150 uA, 100 uA with three finger sizes, 75 uA) leave the specification's
 3.0 fC unmet at every standing current that keeps the HG full scale at or above 0.28 V at typical.
 The best such figure is 3.10 fC at 100 uA. 75 uA reaches 2.92 fC but the full scale drops to
-0.278 V. The aim of 2.8 fC would need about 60 uA with the present shaper and bias, or noise taken
-out of the parts outside these blocks (the shaper amplifier about 2.2 fC^2, its feedback resistors
-0.77 fC^2, the bias core and VG source about 0.8 fC^2, all at 100 uA).
+0.278 V. At 100 uA the 9.63 fC^2 split as follows: mirror 4.28, replica 0.51 and conveyor 0.26
+against the HG shaper amplifier 2.72, its feedback resistors 0.75 and the bias block 1.11 (core,
+VG and shaper reference sources). The aim of 2.8 fC (7.84 fC^2) would need about 65 uA with the
+present shaper and bias, where the full scale is lost, or noise taken out of the shaper and the
+bias lines.
