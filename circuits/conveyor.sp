@@ -2,7 +2,7 @@
 .subckt conveyor IN DRAIN VG VBN VSS
 
 * common gate
-* W/L 850, about 360 Ohm at the 100 uA rest; IN falls about 0.17 V at the 2.6 mA peak
+* W/L 850, sized for IN at the 2.6 mA peak rather than for the 100 uA rest
 xcg DRAIN VG IN VSS sg13_lv_nmos w=110u l=0.13u ng=20
 
 * bias sink, 100 uA

@@ -4,7 +4,7 @@
 * Every finger is 1u/0.5u with its own 4u/0.5u cascode at VCP. The common gate is the diode
 * cascode's drain, so the diode fingers sit near the output fingers' Vsd and the ratio is set by
 * finger counts. At rest the diode cascode runs close to triode, so VDD - VCP must stay inside a
-* window that is only 20 to 60 mV wide at fast cold.
+* window that is only about 20 mV wide at fast cold.
 * The 0.5 um2 fingers keep the gate pole near 25 MHz at half the standing current, where the
 * old 2u/1u fingers lost 2.5% of the HG peak. They double the untrimmed ratio sigma.
 
