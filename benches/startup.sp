@@ -37,58 +37,83 @@ rref_series ref_anode ref_in 10
 .ic v(ref_vdd)={vdd} v(xref.xcore.xbias.pgate)={vdd-0.6} v(xref.xcore.xbias.ngate)=0.34
 
 .option method=gear reltol=1e-4
-.save v(in) v(outhg_p) v(outhg_n) v(outlg_p) v(outlg_n) v(xdut.vcm)
-+ v(xdut.xcore.xbias.core_sense) v(xdut.xcore.xbias.startup_sense)
-+ v(ref_in) v(ref_hg_p) v(ref_hg_n) v(ref_lg_p) v(ref_lg_n) v(xref.vcm) v(xref.xcore.xbias.core_sense)
+.save v(in) v(outhg_p) v(outhg_n) v(outlg_p) v(outlg_n)
++ v(xdut.vcm) v(xdut.ibhg) v(xdut.iblg) v(xdut.xcore.vg) v(xdut.xcore.vbn) v(xdut.xcore.vcn)
++ v(xdut.xcore.vcp) v(xdut.xcore.dump) v(xdut.xcore.xbias.core_sense) v(xdut.xcore.xbias.startup_sense)
++ v(ref_hg_p) v(ref_hg_n) v(ref_lg_p) v(ref_lg_n)
++ v(xref.vcm) v(xref.ibhg) v(xref.iblg) v(xref.xcore.vg) v(xref.xcore.vbn) v(xref.xcore.vcn)
++ v(xref.xcore.vcp) v(xref.xcore.dump) v(xref.xcore.xbias.core_sense)
 
 .control
 tran 2n 5u 0 2n uic
 
-* operating point: the reference at the end of the run; core and start-up currents across 9 kOhm and 5 kOhm of rsil
-meas tran core_op find v(xref.xcore.xbias.core_sense) at=5u
-meas tran in_op find v(ref_in) at=5u
-meas tran vcm_op find v(xref.vcm) at=5u
+* settled values, from the reference channel at the end of the run
+* Core and start-up currents are read across 9 kOhm and 5 kOhm of rsil.
 let ref_hg_cm = (v(ref_hg_p) + v(ref_hg_n)) / 2
 let ref_lg_cm = (v(ref_lg_p) + v(ref_lg_n)) / 2
 let ref_hg_pedestal = v(ref_hg_p) - v(ref_hg_n)
 let ref_lg_pedestal = v(ref_lg_p) - v(ref_lg_n)
+meas tran core_op find v(xref.xcore.xbias.core_sense) at=5u
+meas tran vcm_op find v(xref.vcm) at=5u
+meas tran vg_op find v(xref.xcore.vg) at=5u
+meas tran vbn_op find v(xref.xcore.vbn) at=5u
+meas tran vcn_op find v(xref.xcore.vcn) at=5u
+meas tran vcp_op find v(xref.xcore.vcp) at=5u
+meas tran dump_op find v(xref.xcore.dump) at=5u
+meas tran ibhg_op find v(xref.ibhg) at=5u
+meas tran iblg_op find v(xref.iblg) at=5u
 meas tran hg_cm_op find ref_hg_cm at=5u
 meas tran lg_cm_op find ref_lg_cm at=5u
 meas tran hg_pedestal_op find ref_hg_pedestal at=5u
 meas tran lg_pedestal_op find ref_lg_pedestal at=5u
 
-* the channel under test, settled and at 2 us
-let core_error = abs(v(xdut.xcore.xbias.core_sense) / core_op - 1)
-let hg_cm = (v(outhg_p) + v(outhg_n)) / 2
-let lg_cm = (v(outlg_p) + v(outlg_n)) / 2
-let hg_pedestal = v(outhg_p) - v(outhg_n)
-let lg_pedestal = v(outlg_p) - v(outlg_n)
-meas tran settled when core_error=0.02 cross=last
+* distance of each line of the channel under test from its settled value, in its band
+* Every bias line and output has a band of 2 mV, and the core current one of 1%. A settled line
+* moves by well under 0.5 mV over the last microsecond, so none wanders out of its band.
+let band_mv = 2
+let band_core = 0.01
+let off_core = abs(v(xdut.xcore.xbias.core_sense) / core_op - 1) / band_core
+let off_vcm = abs(v(xdut.vcm) - vcm_op) * 1000 / band_mv
+let off_vg = abs(v(xdut.xcore.vg) - vg_op) * 1000 / band_mv
+let off_vbn = abs(v(xdut.xcore.vbn) - vbn_op) * 1000 / band_mv
+let off_vcn = abs(v(xdut.xcore.vcn) - vcn_op) * 1000 / band_mv
+let off_vcp = abs(v(xdut.xcore.vcp) - vcp_op) * 1000 / band_mv
+let off_dump = abs(v(xdut.xcore.dump) - dump_op) * 1000 / band_mv
+let off_ibhg = abs(v(xdut.ibhg) - ibhg_op) * 1000 / band_mv
+let off_iblg = abs(v(xdut.iblg) - iblg_op) * 1000 / band_mv
+let off_hg_cm = abs((v(outhg_p) + v(outhg_n)) / 2 - hg_cm_op) * 1000 / band_mv
+let off_lg_cm = abs((v(outlg_p) + v(outlg_n)) / 2 - lg_cm_op) * 1000 / band_mv
+let off_hg_pedestal = abs(v(outhg_p) - v(outhg_n) - hg_pedestal_op) * 1000 / band_mv
+let off_lg_pedestal = abs(v(outlg_p) - v(outlg_n) - lg_pedestal_op) * 1000 / band_mv
+
+* last time each line leaves its band, and the worst of them
+set lines = ( core vcm vg vbn vcn vcp dump ibhg iblg hg_cm lg_cm hg_pedestal lg_pedestal )
+let settled_s = 0
+let end_off = 0
+set last_line = none
+foreach line $lines
+  meas tran last_$line when off_$line=1 cross=last
+  meas tran end_$line find off_$line at=5u
+  if end_$line > end_off
+    let end_off = end_$line
+  end
+  if last_$line > settled_s
+    let settled_s = last_$line
+    set last_line = $line
+  end
+end
+echo "settled last: $last_line"
+
+* the start-up branch must be off at 2 us, and the reference must carry core current
 meas tran startup_sense_at_2us find v(xdut.xcore.xbias.startup_sense) at=2u
 meas tran core_sense_at_2us find v(xdut.xcore.xbias.core_sense) at=2u
-meas tran in_at_2us find v(in) at=2u
-meas tran vcm_at_2us find v(xdut.vcm) at=2u
-meas tran hg_cm_at_2us find hg_cm at=2u
-meas tran lg_cm_at_2us find lg_cm at=2u
-meas tran hg_pedestal_at_2us find hg_pedestal at=2u
-meas tran lg_pedestal_at_2us find lg_pedestal at=2u
-
-* each node within 10 mV of the operating point at 2 us, start-up branch under 1% of the core
-let off_mv = vector(6)
-let off_mv[0] = 1000 * abs(in_at_2us - in_op)
-let off_mv[1] = 1000 * abs(vcm_at_2us - vcm_op)
-let off_mv[2] = 1000 * abs(hg_cm_at_2us - hg_cm_op)
-let off_mv[3] = 1000 * abs(lg_cm_at_2us - lg_cm_op)
-let off_mv[4] = 1000 * abs(hg_pedestal_at_2us - hg_pedestal_op)
-let off_mv[5] = 1000 * abs(lg_pedestal_at_2us - lg_pedestal_op)
-let worst_off_mv = vecmax(off_mv)
 let startup_at_2us = (startup_sense_at_2us / 5k) / (core_sense_at_2us / 9k)
 let core_op_ua = core_op / 9k * 1e6
-let start_time_us = settled * 1e6
+let start_time_us = settled_s * 1e6
 echo "core_op_ua = $&core_op_ua"
 echo "startup_share_at_2us = $&startup_at_2us"
-echo "worst_node_off_mv = $&worst_off_mv"
-if core_op_ua > 5 & startup_at_2us < 0.01 & worst_off_mv < 10
+echo "worst_end_off_band = $&end_off"
+if core_op_ua > 5 & startup_at_2us < 0.01 & end_off < 1
   echo "start_us = $&start_time_us"
 else
   echo "start_us = failed"

@@ -47,10 +47,11 @@ xcvg VG VSS cap_cmim w=40.4u l=40.4u $ 2.45 pF, tau 0.14 us at tt
 * VCP
 * VDD - VCP is the Vsg of a cascode replica plus a fixed fraction of (VDD - Vsg). A drop made
 * from the core current is PTAT and misses the window at one end of temperature, this one does not.
-* Adjust VDD - VCP with xrcp_top alone (about 3.5 mV per kOhm).
-xrcp_top VDD cp_top VSS rsil w=0.5u l=2185u $ 30 kOhm, VDD - VCP near 0.78 V
-xpcp VCP VCP cp_top VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ 3.5 uA per 4u/0.5u unit, near the 3.6 uA finger peak
-xrcp_bottom VCP VSS VSS rsil w=0.5u l=3714u $ 51 kOhm
+* The divider runs at about 30 uA because VCP carries some 16 pF of cascode gates and must settle
+* within the start-up time. Adjust VDD - VCP with xrcp_top alone (about 14 mV per kOhm).
+xrcp_top VDD cp_top VSS rsil w=2u l=2185u $ 7.5 kOhm, VDD - VCP near 0.78 V
+xpcp VCP VCP cp_top VDD sg13_lv_pmos w=32u l=0.5u ng=8 $ four times the 3.5 uA per 4u/0.5u unit of the finger peak
+xrcp_bottom VCP VSS VSS rsil w=2u l=3714u $ 12.75 kOhm
 
 * VCM
 * The VDD share cancels the process shift of the diode (slow parts run at 1.14 V, fast parts at
@@ -61,11 +62,23 @@ xrcm_ground VCM VSS VSS rsil w=0.5u l=10199u $ 140 kOhm
 xccm VCM VSS cap_cmim w=57.7u l=57.7u $ 5 pF
 
 * trim dump
-* The trim's split follows its drain voltage through the cascodes' DIBL, so the dumped current
-* must land near the LG rest level. 10 uA standing keeps the diode within 0.42 to 0.54 V while
-* the dump adds up to 9 uA at the peak.
-xpdump dump_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
-xpdump_casc DUMP VCP dump_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4
-xndump DUMP DUMP VSS VSS sg13_lv_nmos w=2u l=1u $ weak inversion, 0.5 V at 10 uA
+* The trim's split follows its drain voltage through the cascodes' DIBL, so DUMP must sit at the
+* LG rest level, which is VCM. A follower senses VCM at a gate, so VCM can be retuned freely:
+* the pair's DUMP side drives the sink xndump through two mirrors, and 40 uA of standing current
+* keeps about 0.5 mS at DUMP while the dump adds up to 9 uA at the peak.
+xndump_tail dump_tail ngate VSS VSS sg13_lv_nmos w=20u l=1u ng=2 $ two core units, 20 uA
+xndump_sense dump_sense DUMP dump_tail VSS sg13_lv_nmos w=20u l=2u ng=2 $ long for a low threshold at 0.5 V
+xndump_ref dump_ref VCM dump_tail VSS sg13_lv_nmos w=20u l=2u ng=2
+xpdump_sense dump_sense dump_sense VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ bias-unit fingers at 10 uA
+xpdump_ref dump_ref dump_ref VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ same drain voltage on both sides
+xpdump_copy dump_mirror dump_sense VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ 1:1 copy of the DUMP side
+xndump_mirror dump_mirror dump_mirror VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ 2 um fingers, as the sink
+xndump DUMP dump_mirror VSS VSS sg13_lv_nmos w=16u l=1u ng=8 $ four times xndump_mirror, 40 uA at balance
+
+* DUMP standing current, four bias units under VCP cascodes
+* It matches xndump at balance (twice the tail's half), so DUMP rests at VCM.
+xpdump dump_mid pgate VDD VDD sg13_lv_pmos w=32u l=1u ng=16 $ four bias units, 40 uA
+xpdump_casc DUMP VCP dump_mid VDD sg13_lv_pmos w=64u l=0.5u ng=16 $ one cascode per finger
+xcdump DUMP VSS cap_cmim w=36.5u l=36.5u $ 2 pF, dominant pole of the follower
 
 .ends bias
