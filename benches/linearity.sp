@@ -17,7 +17,7 @@ rseries anode in 10
 
 .option method=gear reltol=1e-4
 .save v(outhg_p) v(outhg_n) v(outlg_p) v(outlg_n) v(in) v(vdd) v(xdut.xcore.drain)
-+ v(xdut.xcore.xconveyor.sink) v(xdut.xcore.xmirror.lgs) v(xdut.lg)
++ v(xdut.xcore.xconveyor.sink) v(xdut.xcore.xmirror.lgs) v(xdut.lg) v(xdut.xcore.vcp)
 
 .control
 tran 0.2n 6700n 0 0.2n
@@ -107,4 +107,17 @@ meas tran sink_vds_min min sink_vds from=5900n to=6000n
 meas tran cg_vds_min min cg_vds from=5900n to=6000n
 meas tran lg_finger_vsd_min min lg_finger_vsd from=5900n to=6000n
 meas tran lg_cascode_vsd_min min lg_cascode_vsd from=5900n to=6000n
+
+* VCP during the 50 pC pulse
+meas tran vcp_base avg v(xdut.xcore.vcp) from=5850n to=5900n
+meas tran vcp_high max v(xdut.xcore.vcp) from=5900n to=6100n
+meas tran vcp_low min v(xdut.xcore.vcp) from=5900n to=6100n
+let vcp_excursion_mv = max(vcp_high - vcp_base, vcp_base - vcp_low) * 1000
+echo "vcp_excursion_mv = $&vcp_excursion_mv"
+
+* HG back within 1% of its 0.3 V full scale, counted from the end of the 50 pC pulse
+let hg_error = abs(hg - hg7_base)
+meas tran hg_settled_at when hg_error=3m cross=last from=5940n to=6700n
+let hg_recovery_ns = hg_settled_at * 1e9 - 5940
+echo "hg_recovery_ns = $&hg_recovery_ns"
 .endc

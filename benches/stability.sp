@@ -34,6 +34,7 @@ iprobe_lg_cm 0 cmo_lg dc 0 ac 0
 
 .control
 * each loop: a voltage and a current injection, combined as T = (Tv Ti - 1) / (Tv + Ti + 2)
+* CM loop gain at 10 Hz and at 5 MHz, where the shaped pulse has its energy
 * HG differential loop
 alter @vprobe_hg_p[acmag] = 1
 alter @vprobe_hg_n[acmag] = 1
@@ -76,7 +77,9 @@ meas ac gain_db find loop_db at=10
 meas ac crossing when loop_db=0 fall=last
 meas ac phase find loop_phase at=crossing
 let margin = 180 + phase
+meas ac band_gain_db find loop_db at=5e6
 echo "hg_cm_loop_gain_db = $&gain_db"
+echo "hg_cm_loop_gain_5mhz_db = $&band_gain_db"
 echo "hg_cm_crossing_hz = $&crossing"
 echo "pm_cm_deg = $&margin"
 
@@ -122,7 +125,9 @@ meas ac gain_db find loop_db at=10
 meas ac crossing when loop_db=0 fall=last
 meas ac phase find loop_phase at=crossing
 let margin = 180 + phase
+meas ac band_gain_db find loop_db at=5e6
 echo "lg_cm_loop_gain_db = $&gain_db"
+echo "lg_cm_loop_gain_5mhz_db = $&band_gain_db"
 echo "lg_cm_crossing_hz = $&crossing"
 echo "pm_cm_deg = $&margin"
 

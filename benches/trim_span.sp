@@ -6,8 +6,8 @@ rsupply supply vdd 0.1
 xcore in hg lg vcm ibhg iblg b0 b1 b2 b3 b4 b5 vdd 0 channel_core
 
 * shaper inputs held at their resting common mode, shaper bias inputs loaded
-vhg hg 0 0.5
-vlg lg 0 0.5
+vhg hg 0 {0.54*vdd}
+vlg lg 0 {0.54*vdd}
 rbias_hg ibhg 0 50k
 rbias_lg iblg 0 50k
 

@@ -53,11 +53,11 @@ xpcp VCP VCP cp_top VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ 3.5 uA per 4u/0.5u unit,
 xrcp_bottom VCP VSS VSS rsil w=0.5u l=3714u $ 51 kOhm
 
 * VCM
-* The VDD share cancels the process shift of the diode (slow parts run at 1.14 V, fast parts at
-* 1.26 V), and the diode runs at about 2 uA, close to its zero-TC point.
-xrcm_supply VDD VCM VSS rsil w=0.5u l=8742u $ 120 kOhm
-xncm VCM VCM VSS VSS sg13_lv_nmos w=0.5u l=3u
-xrcm_ground VCM VSS VSS rsil w=0.5u l=10199u $ 140 kOhm
+* The shaper inputs rest at VCM and OUTN falls about 0.32 V below it at full scale, so VCM sits
+* as high as the mirror's output fingers allow (0.45 V below VDD at slow hot). A plain share of
+* VDD gives 0.62 V at 1.14 V, 0.65 V at 1.2 V and 0.68 V at 1.26 V.
+xrcm_supply VDD VCM VSS rsil w=0.5u l=5110u $ 70 kOhm
+xrcm_ground VCM VSS VSS rsil w=0.5u l=6000u $ 82 kOhm, VCM at 0.54 VDD
 xccm VCM VSS cap_cmim w=57.7u l=57.7u $ 5 pF
 
 * trim dump

@@ -1,4 +1,4 @@
-* shaper_amp: fully differential folded-cascode amplifier with continuous-time CMFB
+* shaper_amp: fully differential folded-cascode amplifier, CMFB on the input common mode
 .subckt shaper_amp INP INN OUTP OUTN VCM CMO CMI IBIAS VDD VSS
 
 * Mirrored devices keep equal finger widths, because the kit gives a 10 um
@@ -68,11 +68,13 @@ xmrb2 regdp ncasrc regtp VDD sg13_lv_pmos w=10u l=2u
 xmrb3 regdp regdp VSS VSS sg13_lv_nmos w=5u l=2u
 xmrb4 gatep regdp VSS VSS sg13_lv_nmos w=5u l=2u
 
-* CM sense, two degenerated pairs against VCM
-xms1 cmsense OUTP cms1 VSS sg13_lv_nmos w=10u l=0.5u $ 10 uA, same density as the input pair
+* CM sense on the inputs, two degenerated pairs against VCM
+* The signal enters INP alone, so we hold the inputs rather than the outputs. Any charge the
+* input node would take stays in the feedback, and OUTP rests at VCM while OUTN carries the swing.
+xms1 cmsense INP cms1 VSS sg13_lv_nmos w=10u l=0.5u $ 10 uA, same density as the input pair
 xms2 cmref VCM cms2 VSS sg13_lv_nmos w=10u l=0.5u
-xrs12 cms1 cms2 VSS rsil w=0.5u l=1429u $ 20 kOhm, linear over the full output swing
-xms3 cmsense OUTN cms3 VSS sg13_lv_nmos w=10u l=0.5u
+xrs12 cms1 cms2 VSS rsil w=0.5u l=1429u $ 20 kOhm, less costs CM phase margin (39 degrees at 2 kOhm)
+xms3 cmsense INN cms3 VSS sg13_lv_nmos w=10u l=0.5u
 xms4 cmref VCM cms4 VSS sg13_lv_nmos w=10u l=0.5u
 xrs34 cms3 cms4 VSS rsil w=0.5u l=1429u
 xmt1 cms1 vtail VSS VSS sg13_lv_nmos w=5u l=2u $ 10 uA each

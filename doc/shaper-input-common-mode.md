@@ -1,0 +1,56 @@
+# Shaper input common mode
+
+Each shaper takes the mirror's copy on INP alone. That single-ended current is a differential part (half of it) plus a
+common-mode part that must leave through the feedback resistors, so either the inputs or the outputs move with the
+signal. The first build held the output common mode, and the inputs then rose by half the differential output (about
+0.14 V at HG full scale). Every capacitance on the input node took charge from the pulse, and 1 pF added on either input
+moved the untrimmed HG/LG ratio by 4.3% (input_cap bench, typical, schematic). The ratio therefore rested on the HG
+and LG input nodes agreeing within about 0.02 pF.
+
+The shaper now holds its inputs instead. The CMFB pairs sense INP and INN against VCM, so INN, and with it OUTP,
+stays at VCM, and OUTN alone carries the whole differential swing.
+
+## Candidates
+
+| Candidate | Headroom | Noise | Devices | Stability |
+|---|---|---|---|---|
+| CMFB sensing the inputs (chosen) | inputs and OUTP at VCM, OUTN down to VCM - 0.32 V, the same total stack as before | sense pairs only see common mode | none added, two gates moved | the feedback network adds a pole-zero pair near 6 MHz inside the CM loop, CM phase margin went up |
+| differential injection (a sinking copy on INN) | one more NMOS mirror output under INN | the copy's noise adds to the HG input, which already misses the noise row | an NMOS mirror of 380 plus 45 fingers, with its own matching in the ratio | none |
+| constant current into both inputs to shift the output level | frees the output level from the input level | the source's noise adds on each input | two sources | none |
+
+The differential injection removes the common-mode part at its source, but it puts a second mirror into the ratio and
+its noise into a row that is already short, so it was not built. The CMFB on the inputs costs nothing in devices and
+noise.
+
+## Input level
+
+Because OUTP rests at the input level and OUTN falls below it, VCM is as high as the mirror allows: the HG and LG
+output fingers with their cascodes need about 0.45 V below VDD (1.14 V at slow hot). VCM is now 0.54 VDD from a plain
+divider in the bias block.
+
+| Corner | VCM (V) |
+|---|---|
+| typ_1p20V_27C | 0.648 |
+| slow_1p14V_85C | 0.616 |
+| slow_1p14V_m20C | 0.616 |
+| fast_1p26V_m20C | 0.680 |
+
+## Results
+
+All figures are on the schematic.
+
+| Figure | Bench | Corner | Output CM held | Inputs held |
+|---|---|---|---|---|
+| ratio shift, 1 pF on HG (%) | input_cap | typical | 4.33 | 0.29 |
+| ratio shift, 1 pF on LG (%) | input_cap | typical | 4.28 | 0.42 |
+| ratio shift, 1 pF on HG, LG (%) | input_cap | slow hot | not run | 0.83, 0.88 |
+| HG full scale at 6.25 pC (V) | channel | typical | 0.2834 | 0.2979 |
+| CM loop gain at 10 Hz (dB) | stability | typical | 16.2 | 17.9 |
+| CM phase margin (deg) | stability | typical | 82.5 | 89.6 |
+
+The input common mode now rises 32 mV at the HG peak (6.25 pC, typical) against about 0.14 V before. What is left
+comes from the low CM loop gain. The input pair's tail has an output conductance near 0.25 mS (gm/gds of about 30
+for the kit's NMOS at 2 um and at 4 um alike), and since the tail node follows the input common mode, that conductance
+acts as a second, weak CM loop in parallel and caps the CMFB's own gain at about 8. With an ideal tail in a scratch
+deck the CM loop gain at 10 Hz was 44.7 dB at typical. Lowering the sense degeneration from 20 to 2 kOhm raised the
+gain to 25.9 dB but cut the CM phase margin to 39 degrees, so it was not kept.
