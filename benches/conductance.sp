@@ -19,9 +19,8 @@ vbit4 b4 0 0
 cpmt in 0 10p
 rpmt in 0 1meg
 
-* Shaper inputs held at the one level where the shapers keep them during the pulse (expected
-* near VCM once the shaper rework lands), each probed in turn. Capacitance at 1 MHz.
-.param rest_level = 0.62
+* shaper inputs at VCM (0.54 VDD), where the shapers hold them, each probed in turn; capacitance at 1 MHz
+.param rest_level = {0.54*vdd}
 vhg hg 0 dc {rest_level} ac 1
 vlg lg 0 dc {rest_level} ac 0
 

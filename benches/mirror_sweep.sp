@@ -1,9 +1,8 @@
 * mirror_sweep: LG over diode current gain of the mirror from the standing current to the 50 pC peak
 .include ../circuits/channel.sp
 
-* The shapers hold both inputs still at one level during the pulse, so HG and LG stay there at
-* every current. The level is expected near VCM once the shaper rework lands.
-.param rest_level = 0.62
+* The shapers hold both inputs at VCM (0.54 VDD) during the pulse, so HG and LG stay there at every current.
+.param rest_level = {0.54*vdd}
 .param standing = 100u
 .csparam standing = {standing}
 

@@ -59,7 +59,7 @@ xrcp_bottom VCP VSS VSS rsil w=2u l=3714u $ 12.75 kOhm
 * VDD gives 0.62 V at 1.14 V, 0.65 V at 1.2 V and 0.68 V at 1.26 V.
 xrcm_supply VDD VCM VSS rsil w=0.5u l=5110u $ 70 kOhm
 xrcm_ground VCM VSS VSS rsil w=0.5u l=6000u $ 82 kOhm, VCM at 0.54 VDD
-xccm VCM VSS cap_cmim w=57.7u l=57.7u $ 5 pF
+xccm VCM VSS cap_cmim w=36.5u l=36.5u $ 2 pF, tau 76 ns so that VCM is not the last line to settle
 
 * trim dump
 * The trim's split follows its drain voltage through the cascodes' DIBL, so DUMP must sit at the
