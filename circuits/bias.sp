@@ -27,8 +27,8 @@ xpbn_casc vbn_raw VCP bn_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4
 xnbn vbn_raw vbn_raw bn_degeneration VSS sg13_lv_nmos w=10u l=1u $ sink unit
 xrbn bn_degeneration VSS VSS rsil w=0.5u l=727u $ 10 kOhm, as in the sink unit
 * VBN noise is copied into the signal, so we filter it as far as the start-up time allows.
-xrbn_filter vbn_raw VBN VSS rsil w=0.5u l=1456u $ 20 kOhm
-xcbn VBN VSS cap_cmim w=54.8u l=54.8u $ 4.5 pF beside 4 pF of gates, tau 0.3 us
+xrbn_filter vbn_raw VBN VSS rsil w=0.5u l=728u $ 10 kOhm
+xcbn VBN VSS cap_cmim w=54.8u l=54.8u $ 4.5 pF beside 1.5 pF of gates, tau 60 ns
 
 * VCN
 xpcn cn_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
