@@ -1,11 +1,16 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: setup typical test pytest signoff plots
+.PHONY: setup typical test pytest signoff plots layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+
+# drawn cells, written to build/layout
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout
 
 # the channel at typical, with its results table
 typical: setup
