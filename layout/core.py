@@ -205,29 +205,27 @@ def replica(layout):
     d = Drawing(layout, "replica")
     offset = 3.0
 
-    # Sinks, 6.25u/1u fingers: eight HG fingers in pairs around the single LG finger, so the
-    # two share one centroid. The HG sources sit on a lower bar than the LG source.
-    hg_sinks = []
-    x = offset
-    for position in range(5):
-        if position == 2:
-            lg_sink = Mos(d, x, 0, 6.25, 1, 1)
-            x = lg_sink.right + 1.0
-        else:
-            hg_sinks.append(Mos(d, x, 0, 12.5, 1, 2))
-            x = hg_sinks[-1].right + 1.0
+    # Sinks, 10u/1u fingers as in the conveyor's sink, with the single 6.25u LG finger between
+    # the HG pair and triple. The HG sources sit on a lower bar than the LG source.
+    hg_left = Mos(d, offset, 0, 20, 1, 2)
+    lg_sink = Mos(d, hg_left.right + 1.0, 0, 6.25, 1, 1)
+    hg_right = Mos(d, lg_sink.right + 1.0, 0, 30, 1, 3)
+    hg_sinks = [hg_left, hg_right]
     hg_source = [sink.bottom_bar(0, drop=1.2) for sink in hg_sinks]
     hg_drain = [sink.strap(1, 1.0, 2.5) for sink in hg_sinks]
     vbn = [sink.gates() for sink in hg_sinks]
     lg_source = lg_sink.bottom_bar(0)
     lg_drain = lg_sink.strap(1, 3.5, 5.0)
-    lg_sink.gates()
+    vbn_lg = lg_sink.gates()
     d.box(METAL1, hg_source[0][0], hg_source[0][1], hg_source[-1][2], hg_source[0][3])
     d.box(METAL2, hg_drain[0][0], hg_drain[0][1], hg_drain[-1][2], hg_drain[0][3])
     d.box(METAL1, vbn[0][0], vbn[0][1], vbn[-1][2], vbn[0][3])
+    riser = lg_sink.right + 0.3
+    d.box(METAL1, vbn_lg[0], vbn_lg[1], riser + 0.3, vbn_lg[3])
+    d.box(METAL1, riser, vbn_lg[1], riser + 0.3, vbn[0][3])
 
     # cascodes and the LG input dummy
-    base = 8.8
+    base = hg_left.top + 2.8
     hg_cascode = Mos(d, 0, base, 100, 2, 10)
     lg_cascode = Mos(d, hg_cascode.right + 1.5, base, 12.5, 2, 1)
     dummy = Mos(d, lg_cascode.right + 1.5, base, 87.5, 2, 9)
@@ -249,7 +247,7 @@ def replica(layout):
     d.box(METAL1, riser, vcn_lg[1], vcn_lg[0] + 0.2, vcn_lg[3])
 
     # HGC straight up, LGC through the channel between the rows
-    column = hg_sinks[1].columns[1]
+    column = hg_right.columns[1]
     d.box(METAL2, column - 0.15, hg_drain[0][1], column + 0.15, hg_cascode_source[3])
     d.via1_row(column - 0.15, column + 0.15, (hg_cascode_source[1] + hg_cascode_source[3]) / 2)
     column = lg_sink.columns[1]
