@@ -1,0 +1,107 @@
+# Layout of the core
+
+The conveyor and the replica are drawn by one klayout.db script, `layout/core.py`, from the kit's PCells (nmos, rsil
+and ptap1 of the SG13_dev library) and wired with plain rectangles on Metal1, Via1 and Metal2. `make layout` writes
+`build/layout/conveyor.gds` and `build/layout/replica.gds` in about a second. The mirror and the trim will be added to
+the same script, a function for each cell. Nothing is committed from build/.
+
+## How a device is wired
+
+Every transistor is one nmos PCell with all its fingers. The PCell leaves each contact column and each gate stripe on
+its own, so the script joins them the same way everywhere:
+
+- the gate stripes by a poly bar just above the active area, contacted along its length to a Metal1 bar,
+- the even contact columns by a Metal1 bar under the device (the sources in every device here),
+- the odd columns through Via1 to a Metal2 strap across the middle of the fingers (the drains).
+
+So a gate is always the Metal1 bar on top of its device, and a drain is always Metal2. Via1 cuts in a column share one
+Metal1 and one Metal2 enclosure, because separate enclosures leave notches under the 0.18 um Metal1 rule at the
+0.51 um finger pitch of a 0.13 um device.
+
+Resistors are rsil PCells drawn as serial segments of 71.43 um, the same in both cells. LVS adds up the segments'
+lengths, so the total is drawn exactly as in the schematic. The model adds a head of 4.5 Ohm um / w at each end of a
+segment, which makes the drawn resistor a little higher than the schematic's single piece:
+
+| Resistor | Schematic | Drawn | Added by the heads |
+|---|---|---|---|
+| conveyor degeneration | 1u x 142.86u, 1 kOhm | 2 segments | 9 Ohm (0.9%) |
+| replica HG degeneration | 1u x 285.71u, 2 kOhm | 4 segments | 27 Ohm (1.4%) |
+| replica LG degeneration | 0.5u x 1142.86u, 16 kOhm | 16 segments | 270 Ohm (1.7%) |
+
+Each cell ties the substrate inside itself with ptap1 rows on Metal1, which is the VSS port. Every active area is
+placed within 20 um of a tie (LU.a). Every coordinate is on the 5 nm grid, so a finger width such as 87.5u / 9 is taken down
+to 9.72 um, as the PCell does.
+
+## Conveyor
+
+The bias sink (10 fingers of 10u/1u) is placed at the bottom and the common-gate device (20 fingers of 5.5u/0.13u)
+above it. IN runs on a Metal2 spine from the sink's drain strap to the common-gate source bar. The degeneration stands
+to the right of the devices, fed from the sink's source bar, and its far end drops to the tie row. Ties run along the
+bottom and the left side.
+
+| Port | Layer | Where |
+|---|---|---|
+| IN | Metal1 | source bar under the common-gate device |
+| DRAIN | Metal2 | drain strap across the common-gate fingers |
+| VG | Metal1 | gate bar over the common-gate device |
+| VBN | Metal1 | gate bar over the sink, between the two devices |
+| VSS | Metal1 | tie along the left side |
+
+## Replica
+
+The sinks are in the bottom row, all 1 um long: the HG sink as a pair and a triple of 10u fingers (the conveyor
+sink's own finger) with the single 6.25u LG finger between them, so the two sinks see the same gradients as far as a
+5 to 1 split allows. The HG sources are joined on a bar below the LG source, and LGS leaves the row on Metal2 under it.
+The cascodes are in the row above (HG 10 fingers of 10u/2u, LG one 12.5u/2u finger, then the off dummy of 9 fingers of
+9.72u/2u), with the dummy's drains on the LG strap. HGC rises straight from the sink strap to the HG cascode's source
+bar, and LGC crosses to the LG cascode on Metal1 in the channel between the rows. The devices sit in a closed tie
+ring, and both degeneration resistors stand outside it on the right, reached by HGS and LGS on Metal2.
+
+| Port | Layer | Where |
+|---|---|---|
+| HG | Metal2 | drain strap across the HG cascode |
+| LG | Metal2 | drain strap across the LG cascode and the dummy |
+| VBN | Metal1 | gate bar over the sinks |
+| VCN | Metal1 | gate bar over the HG cascode, joined to the LG cascode's |
+| VSS | Metal1 | left side of the tie ring |
+
+The schematic's LG sink is not a unit of the array (6.25u against 10u fingers), and in this kit that alone costs a
+few percent of current. The replica_sink bench shows it: at slow_1p14V_m20C the LG sink runs 11.2% under 6.25 uA from
+the layout and 10.3% from the schematic, while HG runs 5.1% and 4.3% under 50 uA. An LG sink made of the same units as
+HG, such as eight `w=50u l=1u ng=5` devices in series, gave 6.08 uA against 48.57 uA for HG at typical in a schematic
+run (a ratio of 7.98), and it could be interdigitated finger for finger.
+
+## Extraction and device counts
+
+Magic extracts every gate stripe and every resistor segment as its own device, and signoff merges the parallel
+fingers and the series segments before it compares them with the schematic.
+
+| Cell | Schematic instances | Extracted devices | Of which MOS | Of which rsil | Area (um2) |
+|---|---|---|---|---|---|
+| conveyor | 3 | 32 | 30 | 2 | 1716 |
+| replica | 7 | 46 | 26 | 20 | 7016 |
+
+Each resistor body is also left as a floating node with its own capacitance (`Rfloat` lines in the netlist), which
+is harmless.
+
+## Sign-off
+
+Each cell has its own configuration of kind analog, `signoff/conveyor.toml` and `signoff/replica.toml`, with the four
+corners of the front end and one row on the block alone. Each bench derives VBN from one sink unit (10u/1u on 10 kOhm)
+at 10 uA, and VG or VCN from a copy of the bias block's own reference device, each fed by an ideal 10 uA.
+
+| Row | Limit | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
+|---|---|---|---|---|---|
+| conveyor_sink_current (%, against 100 uA) | -5 to 5 | -1.25 | 0.08 | -3.12 | -2.62 |
+| replica_sink_currents, HG (%, against 50 uA) | -12 to 5 | -3.74 | -2.38 | -5.11 | -5.09 |
+| replica_sink_currents, LG (%, against 6.25 uA) | -12 to 5 | -8.34 | -4.37 | -11.18 | -11.35 |
+
+The replica's lower limit is set by the LG sink described above and leaves it 0.65% of margin at fast_1p26V_m20C.
+From the schematic the same figures are -0.65, 0.64, -2.59 and -1.97% for the conveyor, and for the replica -2.87 and
+-7.31, -1.57 and -3.39, -4.34 and -10.27, -4.15 and -10.26%. The layout sits 0.5 to 1% lower, mostly from the
+resistor heads.
+
+Both configurations pass `signoff run` with zero DRC errors, an LVS match and the row met at every corner. The
+extraction is capacitance only, mismatch is not simulated, and the density and antenna rules are not run on these
+cells. While drawing, `signoff extract signoff/replica.toml replica` runs the match and writes
+`build/extracted/replica.spice` in about 2.5 s. A whole `signoff run` of one cell takes about 22 s, most of it in DRC.
