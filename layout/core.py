@@ -9,7 +9,6 @@ sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -25,6 +24,7 @@ CONTACT_SPACE = 0.18
 VIA = 0.19
 VIA_SPACE = 0.22
 
+
 class Drawing:
     def __init__(self, layout, name):
         self.layout = layout
@@ -38,9 +38,8 @@ class Drawing:
         index = self.layout.layer(*layer)
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(x, y)))
 
-    def place(self, pcell, x, y, mirror=False):
-        transform = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, x, y)
-        self.cell.insert(db.DCellInstArray(pcell.cell_index(), transform))
+    def place(self, pcell, x, y):
+        self.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(x, y)))
 
     def via1_column(self, x, y1, y2):
         """Via1 cuts up a Metal1 column, with one enclosure on each metal so no notch is left."""
@@ -78,15 +77,11 @@ class Mos:
 
     def __init__(self, drawing, x, y, w, l, ng):
         self.drawing = drawing
-        self.x, self.y = x, y
         self.finger = int(w / ng / GRID + 1e-6) * GRID
-        self.l = l
-        self.ng = ng
         pcell = drawing.layout.create_cell("nmos", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
         drawing.place(pcell, x, y)
         self.pitch = l + 2 * 0.11 + CONTACT
         self.columns = [x + 0.07 + CONTACT / 2 + index * self.pitch for index in range(ng + 1)]
-        self.left = x
         self.right = x + ng * self.pitch + 0.3
         self.top = y + self.finger
         self.bottom = y
@@ -120,10 +115,10 @@ class Mos:
         d.box(METAL1, picked[0] - CONTACT / 2, y1, picked[-1] + CONTACT / 2, y2)
         return (picked[0] - CONTACT / 2, y1, picked[-1] + CONTACT / 2, y2)
 
-    def strap(self, parity, y1, y2, columns=None):
+    def strap(self, parity, y1, y2):
         """Columns of one parity joined by a Metal2 strap from y1 to y2 (inside the fingers)."""
         d = self.drawing
-        picked = self.columns[parity::2] if columns is None else columns
+        picked = self.columns[parity::2]
         for cx in picked:
             d.via1_column(cx, y1, y2)
         d.box(METAL2, picked[0] - 0.15, y1, picked[-1] + 0.15, y2)
