@@ -9,13 +9,73 @@
 * the 2.5% of HG peak that the slower gate pole costs at 100 uA, but double that sigma, and the
 * trimmed residual at -20 C and 85 C grows with it.
 
+* Each branch is written as devices of at most 38 fingers. PSP devices of a few hundred fingers
+* stall ngspice's gmin stepping and, at tight tolerances, its source stepping as well, so the
+* channel's operating point would rest on the transient fallback.
+
 * diode, 760 fingers
-xdiode DIODE DRAIN VDD VDD sg13_lv_pmos w=1520u l=1u ng=760 $ 2u/1u fingers, ratio sigma about 0.35%
-xdiode_cas DRAIN VCP DIODE VDD sg13_lv_pmos w=3040u l=0.5u ng=760
+xdiode0 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38 $ 2u/1u fingers, ratio sigma about 0.35%
+xdiode1 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode2 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode3 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode4 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode5 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode6 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode7 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode8 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode9 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode10 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode11 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode12 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode13 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode14 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode15 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode16 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode17 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode18 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode19 DIODE DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xdiode_cas0 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas1 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas2 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas3 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas4 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas5 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas6 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas7 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas8 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas9 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas10 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas11 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas12 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas13 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas14 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas15 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas16 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas17 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas18 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xdiode_cas19 DRAIN VCP DIODE VDD sg13_lv_pmos w=152u l=0.5u ng=38
 
 * high gain, 380 fingers (1/2)
-xhg HGS DRAIN VDD VDD sg13_lv_pmos w=760u l=1u ng=380
-xhg_cas HG VCP HGS VDD sg13_lv_pmos w=1520u l=0.5u ng=380
+xhg0 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg1 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg2 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg3 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg4 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg5 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg6 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg7 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg8 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg9 HGS DRAIN VDD VDD sg13_lv_pmos w=76u l=1u ng=38
+xhg_cas0 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas1 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas2 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas3 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas4 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas5 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas6 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas7 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas8 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhg_cas9 HG VCP HGS VDD sg13_lv_pmos w=152u l=0.5u ng=38
 
 * low gain, 45 fingers (1/16 with the trim's 2.5 at mid code)
 xlg LGS DRAIN VDD VDD sg13_lv_pmos w=90u l=1u ng=45
@@ -31,6 +91,18 @@ xfeed FEED DRAIN VDD VDD sg13_lv_pmos w=10u l=1u ng=5
 * shaper inputs see the same loop gain. An off cascode carries less than an on one, so the
 * count (491, not 335) matches the two input capacitances at typical, which the conductance
 * bench prints.
-xlg_dummy LG VDD VDD VDD sg13_lv_pmos w=1964u l=0.5u ng=491
+xlg_dummy0 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy1 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy2 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy3 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy4 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy5 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy6 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy7 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy8 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy9 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy10 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy11 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlg_dummy12 LG VDD VDD VDD sg13_lv_pmos w=140u l=0.5u ng=35
 
 .ends mirror

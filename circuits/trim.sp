@@ -95,4 +95,22 @@ xon_dump5n gate_dump5 bit_n5 VCP VSS sg13_lv_nmos w=0.15u l=0.13u m=32
 xon_dump5p gate_dump5 bit5 VCP VDD sg13_lv_pmos w=0.15u l=0.13u m=32
 xoff_dump5 gate_dump5 bit_n5 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 
+* cascode gate bleeders
+* While a supply is stepped up from zero every switch above is off, so these long NMOS give
+* each cascode gate a path to VCP that conducts at zero bias. Without them the gates float at
+* slow cold and the channel has no DC operating point. They carry no current with the gate at
+* VCP and only leakage with it at VDD, and come one per unit so that every bit keeps the same RC.
+xbleed_lg0 gate_lg0 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=1 $ long for a low threshold, 4 pS at zero bias at slow cold
+xbleed_dump0 gate_dump0 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=1
+xbleed_lg1 gate_lg1 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=2
+xbleed_dump1 gate_dump1 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=2
+xbleed_lg2 gate_lg2 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=4
+xbleed_dump2 gate_dump2 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=4
+xbleed_lg3 gate_lg3 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=8
+xbleed_dump3 gate_dump3 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=8
+xbleed_lg4 gate_lg4 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=16
+xbleed_dump4 gate_dump4 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=16
+xbleed_lg5 gate_lg5 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=32
+xbleed_dump5 gate_dump5 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=32
+
 .ends trim
