@@ -100,7 +100,7 @@ xoff_dump5 gate_dump5 bit_n5 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * each cascode gate a path to VCP that conducts at zero bias. Without them the gates float at
 * slow cold and the channel has no DC operating point. They carry no current with the gate at
 * VCP and only leakage with it at VDD, and come one per unit so that every bit keeps the same RC.
-xbleed_lg0 gate_lg0 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=1 $ long for a low threshold, 4 pS at zero bias at slow cold
+xbleed_lg0 gate_lg0 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=1 $ long for a low threshold, 5 pS at zero bias at slow cold
 xbleed_dump0 gate_dump0 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=1
 xbleed_lg1 gate_lg1 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=2
 xbleed_dump1 gate_dump1 VSS VCP VSS sg13_lv_nmos w=0.15u l=10u m=2
