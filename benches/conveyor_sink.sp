@@ -3,10 +3,10 @@
 vsupply vdd 0 {vdd}
 xdut in drain vg vbn 0 conveyor
 
-* VBN from one sink unit at 10 uA, as in the bias
-iref_bn vdd vbn 10u
-xref_bn vbn vbn bn_source 0 sg13_lv_nmos w=10u l=1u
-xref_bn_degen bn_source 0 0 rsil w=0.5u l=727u
+* VBN from two sink fingers at 12.5 uA, as in the bias
+iref_bn vdd vbn 12.5u
+xref_bn vbn vbn bn_source 0 sg13_lv_nmos w=12.5u l=1u ng=2
+xref_bn_degen bn_source 0 0 rsil w=0.5u l=583u
 
 * VG from the 1/20 conveyor replica, as in the bias
 iref_vg vdd vg 10u

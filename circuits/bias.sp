@@ -22,10 +22,11 @@ xplg lg_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 xplg_casc IBLG VCP lg_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4
 
 * VBN
-xpbn bn_mid pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=4
-xpbn_casc vbn_raw VCP bn_mid VDD sg13_lv_pmos w=16u l=0.5u ng=4
-xnbn vbn_raw vbn_raw bn_degeneration VSS sg13_lv_nmos w=10u l=1u $ sink unit
-xrbn bn_degeneration VSS VSS rsil w=0.5u l=727u $ 10 kOhm, as in the sink unit
+* Two fingers of the conveyor's 6.25u/1u sink finger at 12.5 uA, so every sink copies this unit.
+xpbn bn_mid pgate VDD VDD sg13_lv_pmos w=10u l=1u ng=5 $ five core fingers, 12.5 uA
+xpbn_casc vbn_raw VCP bn_mid VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ one cascode per finger
+xnbn vbn_raw vbn_raw bn_degeneration VSS sg13_lv_nmos w=12.5u l=1u ng=2 $ two sink fingers
+xrbn bn_degeneration VSS VSS rsil w=0.5u l=583u $ 8 kOhm, 0.1 V as in the sink
 * VBN noise is copied into the signal, so we filter it as far as the start-up time allows.
 xrbn_filter vbn_raw VBN VSS rsil w=0.5u l=728u $ 10 kOhm
 xcbn VBN VSS cap_cmim w=54.8u l=54.8u $ 4.5 pF beside 1.5 pF of gates, tau 60 ns

@@ -158,8 +158,8 @@ def ptap(drawing, x, y, width, height):
 def conveyor(layout):
     d = Drawing(layout, "conveyor")
 
-    # bias sink, 10 fingers of 10u/1u
-    sink = Mos(d, 0, 0, 100, 1, 10)
+    # bias sink, 16 fingers of 6.25u/1u
+    sink = Mos(d, 0, 0, 100, 1, 16)
     sink_source = sink.bottom_bar(0)
     sink_drain = sink.strap(1, 4.0, 6.0)
     vbn = sink.gates()
@@ -200,11 +200,11 @@ def replica(layout):
     d = Drawing(layout, "replica")
     offset = 3.0
 
-    # Sinks, 10u/1u fingers as in the conveyor's sink, with the single 6.25u LG finger between
-    # the HG pair and triple. The HG sources sit on a lower bar than the LG source.
-    hg_left = Mos(d, offset, 0, 20, 1, 2)
+    # Sinks, 6.25u/1u fingers as in the conveyor's sink, with the LG finger between two groups of
+    # four HG fingers. The HG sources sit on a lower bar than the LG source.
+    hg_left = Mos(d, offset, 0, 25, 1, 4)
     lg_sink = Mos(d, hg_left.right + 1.0, 0, 6.25, 1, 1)
-    hg_right = Mos(d, lg_sink.right + 1.0, 0, 30, 1, 3)
+    hg_right = Mos(d, lg_sink.right + 1.0, 0, 25, 1, 4)
     hg_sinks = [hg_left, hg_right]
     hg_source = [sink.bottom_bar(0, drop=1.2) for sink in hg_sinks]
     hg_drain = [sink.strap(1, 1.0, 2.5) for sink in hg_sinks]
