@@ -27,7 +27,7 @@ vlg lg 0 dc {rest_level} ac 0
 .control
 * the kit computes drain junctions when ad is left unset; they must carry capacitance
 op
-let hg_cascode_cjd_ff = @n.xcore.xmirror.xhg_cas.nsg13_lv_pmos[cjd] * 1e15
+let hg_cascode_cjd_ff = @n.xcore.xmirror.xhg_cas0.nsg13_lv_pmos[cjd] * 10e15
 let replica_cascode_cjd_ff = @n.xcore.xreplica.xhg_cas.nsg13_lv_nmos[cjd] * 1e15
 echo "hg_cascode_cjd_ff = $&hg_cascode_cjd_ff"
 echo "replica_cascode_cjd_ff = $&replica_cascode_cjd_ff"
