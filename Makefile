@@ -24,7 +24,7 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # datasheet plots from the last whole run (build/signoff/frontend); not part of CI

@@ -9,7 +9,7 @@ xtrim VDD FEED LG DUMP VCP B0 B1 B2 B3 B4 B5 VSS trim
 xreplica HG LG VBN VCN VSS replica
 xbias VDD VSS IBHG IBLG VCM VG VBN VCN VCP DUMP bias
 
-* estimated wire loads
+* estimated loads of the top-level wiring between cells, which no cell extraction holds
 cwire_in IN VSS 50f
 cwire_drain DRAIN VSS 100f
 cwire_hg HG VSS 50f
@@ -22,7 +22,7 @@ xcore IN HG LG VCM IBHG IBLG B0 B1 B2 B3 B4 B5 VDD VSS channel_core
 xshaper_hg HG HGN OUTHG_P OUTHG_N VCM IBHG VDD VSS shaper
 xshaper_lg LG LGN OUTLG_P OUTLG_N VCM IBLG VDD VSS shaper
 
-* estimated wire loads
+* estimated loads of the top-level wiring between cells, which no cell extraction holds
 cwire_hgn HGN VSS 50f
 cwire_lgn LGN VSS 50f
 .ends channel
