@@ -13,7 +13,7 @@ layout:
 	$(PYTHON_EXE) layout/core.py build/layout
 
 # the channel at typical, with its results table
-typical: setup
+typical: setup layout
 	signoff sim signoff/frontend.toml channel --corner $(TYPICAL)
 	signoff sim signoff/frontend.toml power --corner $(TYPICAL)
 	@cat build/signoff/frontend.sim.channel/spec/table.md
