@@ -7,9 +7,9 @@ xcl OUTP OUTN cap_cmim w=51.6u l=51.6u $ 4 pF
 
 * common-mode load
 * The 4 pF above loads only the differential mode, so the CM loop sees little more than the
-* ADC. 1 pF on each output slows it for phase margin at fast cold.
-xccm_p OUTP VSS cap_cmim w=25.8u l=25.8u $ 1 pF
-xccm_n OUTN VSS cap_cmim w=25.8u l=25.8u
+* ADC. 1.3 pF on each output slows it for phase margin at fast cold.
+xccm_p OUTP VSS cap_cmim w=29.4u l=29.4u $ 1.3 pF
+xccm_n OUTN VSS cap_cmim w=29.4u l=29.4u
 
 * feedback, 5 kOhm || 5 pF, 25 ns
 xrfn FBN INP VSS rsil w=1u l=714u $ 5 kOhm

@@ -6,8 +6,17 @@
 * sources 28, tail 32, sinks 12 (6x the 2-unit CMO diode), so 28 = 32/2 + 12.
 
 * bias reference
+* IBIAS, vbp and vtail reach their users through RC filters at 0.8 MHz or below. Their noise drives
+* both outputs alike, and the HG input's large capacitance turns that common mode into signal.
+xrfilter_ibias IBIAS ibias_filtered VSS rsil w=0.5u l=7143u $ 100 kOhm
+xcfilter_ibias ibias_filtered VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+xrfilter_vbp vbp vbp_filtered VSS rsil w=0.5u l=2857u $ 40 kOhm, beside 2 pF and the top-source gates
+xcfilter_vbp vbp_filtered VDD cap_cmim w=36.5u l=36.5u $ 2 pF
+xrfilter_vtail vtail vtail_filtered VSS rsil w=0.5u l=2857u $ 40 kOhm, beside 2 pF and the tail gate
+xcfilter_vtail vtail_filtered VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+
 xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u $ 10 uA diode, long to cut DIBL
-xmb1 vbp IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
+xmb1 vbp ibias_filtered VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
 xmp0 vbpx vbp VDD VDD sg13_lv_pmos w=10u l=1u $ top-source unit, 20 uA
 xmp0c vbp vbpc vbpx VDD sg13_lv_pmos w=20u l=1u ng=2 $ holds the unit at the top-source drain voltage
 
@@ -15,29 +24,29 @@ xmp0c vbp vbpc vbpx VDD sg13_lv_pmos w=20u l=1u ng=2 $ holds the unit at the top
 * The tail is close to triode at slow cold, so its gate comes from a replica
 * input device at VCM stacked on a replica tail. The main tail then carries
 * its exact ratio at the resting common mode, saturated or not.
-xmp1 repx vbp VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
+xmp1 repx vbp_filtered VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
 xmp1c vtail vbpc repx VDD sg13_lv_pmos w=20u l=1u ng=2 $ cascode unit, as xmp0c
 xmri vtail VCM reptail VSS sg13_lv_nmos w=20u l=0.5u ng=2 $ input pair density, 1 uA/um
 xmrt reptail vtail VSS VSS sg13_lv_nmos w=10u l=2u ng=2 $ tail density, 2 uA/um
 
 * sink drain reference
-xmp2 vbnc vbp VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
+xmp2 vbnc vbp_filtered VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
 xmbc vbnc vbnc ncasrc VSS sg13_lv_nmos w=10u l=2u ng=2 $ same density as xmndc
 xrbn ncasrc VSS VSS rsil w=0.5u l=643u $ 9 kOhm, 0.18 V across the sinks
 
 * PMOS cascode bias
-xmb2 vbpc IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
+xmb2 vbpc ibias_filtered VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
 xmbp vbpc vbpc pcasrc VDD sg13_lv_pmos w=20u l=1u ng=2 $ cascode density, 1 uA/um
 xrbp VDD pcasrc VSS rsil w=0.5u l=1071u $ 15 kOhm, 0.3 V across the top sources, 0.36 V at slow hot
 
 * input pair and tail
 xm1 foldn INP tail VSS sg13_lv_nmos w=320u l=0.5u ng=32 $ 320 uA, weak inversion for gm and headroom
 xm2 foldp INN tail VSS sg13_lv_nmos w=320u l=0.5u ng=32
-xmt tail vtail VSS VSS sg13_lv_nmos w=320u l=2u ng=64 $ 640 uA, 32x replica
+xmt tail vtail_filtered VSS VSS sg13_lv_nmos w=320u l=2u ng=64 $ 640 uA, 32x replica
 
 * top sources
-xmtp1 foldn vbp VDD VDD sg13_lv_pmos w=280u l=1u ng=28 $ 560 uA, 28x unit
-xmtp2 foldp vbp VDD VDD sg13_lv_pmos w=280u l=1u ng=28
+xmtp1 foldn vbp_filtered VDD VDD sg13_lv_pmos w=280u l=1u ng=28 $ 560 uA, 28x unit
+xmtp2 foldp vbp_filtered VDD VDD sg13_lv_pmos w=280u l=1u ng=28
 
 * PMOS cascodes
 * The cascodes and every unit cascoded at vbpc run at 1 uA/um, so OUTP stays
@@ -55,14 +64,14 @@ xmsk1 sinkn CMI VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 $ 6x the CMO diode, shor
 xmsk2 sinkp CMI VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12
 
 * cascode regulation, OUTN side
-xmra0 regtn vbp VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
+xmra0 regtn vbp_filtered VDD VDD sg13_lv_pmos w=10u l=1u $ 20 uA
 xmra1 gaten sinkn regtn VDD sg13_lv_pmos w=10u l=2u $ strong inversion lifts the tail and keeps drain headroom
 xmra2 regdn ncasrc regtn VDD sg13_lv_pmos w=10u l=2u $ holds sinkn at ncasrc
 xmra3 regdn regdn VSS VSS sg13_lv_nmos w=5u l=2u $ long load for gain
 xmra4 gaten regdn VSS VSS sg13_lv_nmos w=5u l=2u
 
 * cascode regulation, OUTP side
-xmrb0 regtp vbp VDD VDD sg13_lv_pmos w=10u l=1u
+xmrb0 regtp vbp_filtered VDD VDD sg13_lv_pmos w=10u l=1u
 xmrb1 gatep sinkp regtp VDD sg13_lv_pmos w=10u l=2u
 xmrb2 regdp ncasrc regtp VDD sg13_lv_pmos w=10u l=2u
 xmrb3 regdp regdp VSS VSS sg13_lv_nmos w=5u l=2u
@@ -73,14 +82,14 @@ xmrb4 gatep regdp VSS VSS sg13_lv_nmos w=5u l=2u
 * input node would take stays in the feedback, and OUTP rests at VCM while OUTN carries the swing.
 xms1 cmsense INP cms1 VSS sg13_lv_nmos w=10u l=0.5u $ 10 uA, same density as the input pair
 xms2 cmref VCM cms2 VSS sg13_lv_nmos w=10u l=0.5u
-xrs12 cms1 cms2 VSS rsil w=0.5u l=1429u $ 20 kOhm, less costs CM phase margin (39 degrees at 2 kOhm)
+xrs12 cms1 cms2 VSS rsil w=0.5u l=714u $ 10 kOhm, 57 degrees of CM margin at fast cold, 42 at 5 kOhm
 xms3 cmsense INN cms3 VSS sg13_lv_nmos w=10u l=0.5u
 xms4 cmref VCM cms4 VSS sg13_lv_nmos w=10u l=0.5u
-xrs34 cms3 cms4 VSS rsil w=0.5u l=1429u
-xmt1 cms1 vtail VSS VSS sg13_lv_nmos w=5u l=2u $ 10 uA each
-xmt2 cms2 vtail VSS VSS sg13_lv_nmos w=5u l=2u
-xmt3 cms3 vtail VSS VSS sg13_lv_nmos w=5u l=2u
-xmt4 cms4 vtail VSS VSS sg13_lv_nmos w=5u l=2u
+xrs34 cms3 cms4 VSS rsil w=0.5u l=714u
+xmt1 cms1 vtail_filtered VSS VSS sg13_lv_nmos w=5u l=2u $ 10 uA each
+xmt2 cms2 vtail_filtered VSS VSS sg13_lv_nmos w=5u l=2u
+xmt3 cms3 vtail_filtered VSS VSS sg13_lv_nmos w=5u l=2u
+xmt4 cms4 vtail_filtered VSS VSS sg13_lv_nmos w=5u l=2u
 xmpa sensex cmsense VDD VDD sg13_lv_pmos w=10u l=0.5u $ 20 uA, short for a fast cmsense node
 xmpac cmsense vbpc sensex VDD sg13_lv_pmos w=20u l=1u ng=2 $ cascode unit
 xmpb refx cmref VDD VDD sg13_lv_pmos w=10u l=0.5u $ matching load on the reference side

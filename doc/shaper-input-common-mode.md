@@ -48,9 +48,51 @@ All figures are on the schematic.
 | CM loop gain at 10 Hz (dB) | stability | typical | 16.2 | 17.9 |
 | CM phase margin (deg) | stability | typical | 82.5 | 89.6 |
 
+These are the figures of the first input-held build, with 20 kOhm of sense degeneration. The present
+circuit is described below.
+
 The input common mode now rises 32 mV at the HG peak (6.25 pC, typical) against about 0.14 V before. What is left
 comes from the low CM loop gain. The input pair's tail has an output conductance near 0.25 mS (gm/gds of about 30
 for the kit's NMOS at 2 um and at 4 um alike), and since the tail node follows the input common mode, that conductance
 acts as a second, weak CM loop in parallel and caps the CMFB's own gain at about 8. With an ideal tail in a scratch
 deck the CM loop gain at 10 Hz was 44.7 dB at typical. Lowering the sense degeneration from 20 to 2 kOhm raised the
 gain to 25.9 dB but cut the CM phase margin to 39 degrees, so it was not kept.
+
+## Sense degeneration and bias filters
+
+With 20 kOhm of sense degeneration the input-held build still moved the ratio by 0.82% (1 pF on HG) and 1.06%
+(1 pF on LG) at slow_1p14V_85C. A probe of that run showed INP rising 78 mV and INN 39 mV at the peak of the
+4 pC pulse, so the CM error (INN) and the differential error (INP - INN) were of the same size. The CM loop gain at
+5 MHz was only 9.5 dB at slow hot, because rsil is high there and the degenerated pairs lose transconductance.
+
+We now run the sense pairs at 10 kOhm, and 1.3 pF instead of 1 pF of CM load on each output buys back the phase
+margin at fast cold. IBIAS, vbp and vtail reach their users through RC filters (100 kOhm and 40 kOhm of rsil with
+2 pF each). They were added for noise (see the noise note in the failures folder), but they change the CM loop
+too and are part of every run below.
+
+| Variant | CM gain at 5 MHz, fast cold (dB) | CM margin, fast cold (deg) | Ratio shift, slow hot, HG / LG (%) |
+|---|---|---|---|
+| 20 kOhm (previous) | 14.1 | 84.1 | 0.82 / 1.06 |
+| 10 kOhm | 17.5 | 57.8 | 0.14 / 0.36 |
+| 5 kOhm | 20.1 | 42.0 | not run |
+| 10 kOhm, filters | 16.6 | 57.1 | 0.13 / 0.26 |
+| 12 kOhm, filters | 15.8 | 63.0 | 0.25 / 0.39 |
+| 10 kOhm, IBIAS and vbp filters only | 17.1 | 57.6 | not run |
+| 10 kOhm, filters, 1.3 pF CM load (chosen) | 16.4 | 59.9 | 0.17 / 0.31 |
+
+Every figure is from the schematic (stability bench at fast_1p26V_m20C, input_cap bench at slow_1p14V_85C).
+The CM loop gain at 5 MHz does not rank the variants alone, since the filtered rows lose gain there and still move
+the ratio less. A compensated loop with less degeneration, a cascoded or regulated tail and a clamp were not tried.
+
+### Chosen circuit
+
+| Figure | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
+|---|---|---|---|---|
+| ratio shift, 1 pF on HG / LG (%) | RT_TYP | 0.17 / 0.31 | RT_SC | RT_FC |
+| CM loop gain at 10 Hz (dB) | 21.4 | 20.4 | 21.1 | 22.2 |
+| CM loop gain at 5 MHz (dB) | 14.9 | 12.9 | 14.9 | 16.4 |
+| CM phase margin, worst shaper (deg) | 66.6 | 72.1 | 66.2 | 59.9 |
+| differential phase margin, worst shaper (deg) | 75.9 | 78.3 | 76.3 | 73.2 |
+
+The ratio shift is from the input_cap bench and the rest from the stability bench, all on the schematic. Note that
+the CM margin at fast cold is 4.9 degrees above the specification's 55, which is less than the other corners have.

@@ -16,6 +16,9 @@ side saturated while it carries the whole swing. At typical the ratio shift is 0
    differential loop gain fell 10 dB because 10 um fingers carry more current per um than the replica. Reverted.
 3. Ideal tail, scratch deck only: 44.7 dB, so the tail's output conductance is what limits the loop.
 
-**Open.** A cascoded tail has no room at slow_1p14V_m20C (tail node at 0.255 V). The candidates left are a
-longer-channel input pair, whose lower threshold lifts the tail node, or lag compensation at CMO for more gain below
-a few MHz.
+**Ratio shift at slow hot.** Seen: 0.82% (HG) and 1.06% (LG) at slow_1p14V_85C with 20 kOhm of sense
+degeneration (input_cap bench, schematic). Cause: rsil is at its highest there, the sense pairs lose transconductance
+and the CM loop gain at 5 MHz was 9.5 dB (stability bench, slow_1p14V_85C). Fix: 10 kOhm of sense degeneration and
+1.3 pF of CM load on each output, with the bias line filters of the noise fix in place. The shift is now 0.17% and
+0.31% at slow_1p14V_85C, and the CM margin at fast_1p26V_m20C is 59.9 degrees (stability bench). The other variants
+are listed in the shaper input common mode document.
