@@ -6,13 +6,13 @@
 * sources 28, tail 32, sinks 12 (6x the 2-unit CMO diode), so 28 = 32/2 + 12.
 
 * bias reference
-* IBIAS, vbp and vtail reach their users through RC filters at 0.8 MHz or below. Their noise drives
+* IBIAS, vbp and vtail reach their users through RC filters at 1 to 3 MHz. Their noise drives
 * both outputs alike, and the HG input's large capacitance turns that common mode into signal.
-xrfilter_ibias IBIAS ibias_filtered VSS rsil w=0.5u l=7143u $ 100 kOhm
+xrfilter_ibias IBIAS ibias_filtered VSS rsil w=0.5u l=1786u $ 25 kOhm
 xcfilter_ibias ibias_filtered VSS cap_cmim w=36.5u l=36.5u $ 2 pF
-xrfilter_vbp vbp vbp_filtered VSS rsil w=0.5u l=2857u $ 40 kOhm, beside 2 pF and the top-source gates
+xrfilter_vbp vbp vbp_filtered VSS rsil w=0.5u l=714u $ 10 kOhm, beside 2 pF and the top-source gates
 xcfilter_vbp vbp_filtered VDD cap_cmim w=36.5u l=36.5u $ 2 pF
-xrfilter_vtail vtail vtail_filtered VSS rsil w=0.5u l=2857u $ 40 kOhm, beside 2 pF and the tail gate
+xrfilter_vtail vtail vtail_filtered VSS rsil w=0.5u l=714u $ 10 kOhm, beside 2 pF and the tail gate
 xcfilter_vtail vtail_filtered VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 
 xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u $ 10 uA diode, long to cut DIBL

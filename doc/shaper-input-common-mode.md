@@ -88,7 +88,7 @@ the ratio less. A compensated loop with less degeneration, a cascoded or regulat
 
 | Figure | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
 |---|---|---|---|---|
-| ratio shift, 1 pF on HG / LG (%) | RT_TYP | 0.17 / 0.31 | RT_SC | RT_FC |
+| ratio shift, 1 pF on HG / LG (%) | 0.11 / 0.22 | 0.17 / 0.31 | 0.08 / 0.21 | 0.37 / 0.45 |
 | CM loop gain at 10 Hz (dB) | 21.4 | 20.4 | 21.1 | 22.2 |
 | CM loop gain at 5 MHz (dB) | 14.9 | 12.9 | 14.9 | 16.4 |
 | CM phase margin, worst shaper (deg) | 66.6 | 72.1 | 66.2 | 59.9 |
@@ -96,3 +96,5 @@ the ratio less. A compensated loop with less degeneration, a cascoded or regulat
 
 The ratio shift is from the input_cap bench and the rest from the stability bench, all on the schematic. Note that
 the CM margin at fast cold is 4.9 degrees above the specification's 55, which is less than the other corners have.
+Fast cold is now the worst corner for the ratio shift (0.45% with 1 pF on LG), although its CM loop gain is the
+highest. The previous circuit was not run at fast cold on this bench, so we cannot say how much it moved there.
