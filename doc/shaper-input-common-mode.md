@@ -66,9 +66,10 @@ With 20 kOhm of sense degeneration the input-held build still moved the ratio by
 5 MHz was only 9.5 dB at slow hot, because rsil is high there and the degenerated pairs lose transconductance.
 
 We now run the sense pairs at 10 kOhm, and 1.3 pF instead of 1 pF of CM load on each output buys back the phase
-margin at fast cold. IBIAS, vbp and vtail reach their users through RC filters (100 kOhm and 40 kOhm of rsil with
+margin at fast cold. IBIAS, vbp and vtail reach their users through RC filters (25 kOhm and 10 kOhm of rsil with
 2 pF each). They were added for noise (see the noise note in the failures folder), but they change the CM loop
-too and are part of every run below.
+too. The filtered variants below were run with four times that resistance, which missed the start-up row, and the
+table of the chosen circuit is from the final values.
 
 | Variant | CM gain at 5 MHz, fast cold (dB) | CM margin, fast cold (deg) | Ratio shift, slow hot, HG / LG (%) |
 |---|---|---|---|
@@ -88,13 +89,13 @@ the ratio less. A compensated loop with less degeneration, a cascoded or regulat
 
 | Figure | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
 |---|---|---|---|---|
-| ratio shift, 1 pF on HG / LG (%) | 0.11 / 0.22 | 0.17 / 0.31 | 0.08 / 0.21 | 0.37 / 0.45 |
+| ratio shift, 1 pF on HG / LG (%) | 0.08 / 0.22 | 0.18 / 0.33 | 0.10 / 0.21 | 0.33 / 0.44 |
 | CM loop gain at 10 Hz (dB) | 21.4 | 20.4 | 21.1 | 22.2 |
-| CM loop gain at 5 MHz (dB) | 14.9 | 12.9 | 14.9 | 16.4 |
-| CM phase margin, worst shaper (deg) | 66.6 | 72.1 | 66.2 | 59.9 |
-| differential phase margin, worst shaper (deg) | 75.9 | 78.3 | 76.3 | 73.2 |
+| CM loop gain at 5 MHz (dB) | 14.8 | 12.7 | 14.8 | 16.3 |
+| CM phase margin, worst shaper (deg) | 66.7 | 72.3 | 66.3 | 60.0 |
+| differential phase margin, worst shaper (deg) | 75.9 | 78.3 | 76.3 | 73.1 |
 
 The ratio shift is from the input_cap bench and the rest from the stability bench, all on the schematic. Note that
-the CM margin at fast cold is 4.9 degrees above the specification's 55, which is less than the other corners have.
-Fast cold is now the worst corner for the ratio shift (0.45% with 1 pF on LG), although its CM loop gain is the
+the CM margin at fast cold is 5.0 degrees above the specification's 55, which is less than the other corners have.
+Fast cold is now the worst corner for the ratio shift (0.44% with 1 pF on LG), although its CM loop gain is the
 highest. The previous circuit was not run at fast cold on this bench, so we cannot say how much it moved there.
