@@ -32,9 +32,6 @@ iprobe_lg_n 0 outlg_n dc 0 ac 0 180
 vprobe_lg_cm cmi_lg cmo_lg dc 0 ac 0
 iprobe_lg_cm 0 cmo_lg dc 0 ac 0
 
-* The filtered bias gates leave the slow cold operating point without a solution in ngspice's
-* stepping, so every node gets 1 TOhm to ground, far below any conductance the loops see.
-.option rshunt=1e12
 
 .control
 * each loop: a voltage and a current injection, combined as T = (Tv Ti - 1) / (Tv + Ti + 2)

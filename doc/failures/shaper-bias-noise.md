@@ -20,6 +20,7 @@ gave the same noise (2.91 fC) but the output common mode settled at 3.59 us at t
 slow_1p14V_m20C (startup bench, 2 us allowed). Removing the vbp filter alone still gave 3.21 us at typical. At a
 quarter of the resistance the start-up takes 1.57 us at typical and the noise is 2.91 fC at slow hot.
 
-**Operating point.** With the final filters the stability bench found no operating point at slow_1p14V_m20C (source
-stepping and the transient operating point both failed). The bench now sets `rshunt` to 1 TOhm, and the run gives
-66.3 degrees of CM margin and 76.3 of differential margin there (schematic).
+**Operating point.** With the final filters, and before the trim's cascode gates had their bleeders and the mirror
+its 38-finger devices, the stability bench found no operating point at slow_1p14V_m20C (source stepping and the
+transient operating point both failed). With those two changes dynamic gmin stepping converges there with no option
+in the bench, and the run gives 66.4 degrees of CM margin and 76.3 of differential margin (schematic).
