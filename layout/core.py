@@ -16,6 +16,13 @@ METAL1_LABEL = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_LABEL = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_LABEL = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_LABEL = (50, 25)
+NWELL = (31, 0)
 
 # kit rules used by the wiring (um)
 GRID = 0.005
@@ -68,17 +75,17 @@ class Drawing:
 
 
 class Mos:
-    """One nmos PCell with its gate, bottom and strap wiring.
+    """One MOS PCell with its gate, bottom and strap wiring.
 
     Contact columns alternate from the left, starting with column 0. The bottom parity goes down
     to a Metal1 bar under the device and the other parity goes up through Via1 to a Metal2 strap
     across the device, so the gate bar above stays clear.
     """
 
-    def __init__(self, drawing, x, y, w, l, ng):
+    def __init__(self, drawing, x, y, w, l, ng, device="nmos"):
         self.drawing = drawing
         self.finger = int(w / ng / GRID + 1e-6) * GRID
-        pcell = drawing.layout.create_cell("nmos", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+        pcell = drawing.layout.create_cell(device, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
         drawing.place(pcell, x, y)
         self.pitch = l + 2 * 0.11 + CONTACT
         self.columns = [x + 0.07 + CONTACT / 2 + index * self.pitch for index in range(ng + 1)]
@@ -297,10 +304,248 @@ def replica(layout):
     return d
 
 
+# mirror array (um)
+SLOT = 8.2
+CASCODE_OFFSET = 1.25
+ROW = 9.9
+DUMMY_ROW = 6.4
+SPINE_PITCH = 1.5
+SPINE_WIDTH = 0.8
+SPINES = ["DIODE", "HGS", "LGS", "SENSE", "VCP", "HG", "LG", "DRAIN"]
+TRACKS = {
+    "DIODE": (0.45, 0.32), "HGS": (1.0, 0.32), "LGS": (1.55, 0.32), "SENSE": (2.33, 0.4),
+    "DRAIN": (4.3, 0.8), "HG": (5.5, 0.8), "LG": (6.7, 0.8), "VCP": (7.83, 0.4),
+}
+SOURCE_TRACK = {"D": "DIODE", "H": "HGS", "L": "LGS"}
+DRAIN_TRACK = {"D": "DRAIN", "H": "HG", "L": "LG"}
+LG_DUMMY_ROWS = [123, 123, 123, 122]
+
+
+def mirror_pattern(columns=19, rows=13):
+    """Point-symmetric plan of the units, FEED at the centre, keyed by (column, row) from the centre.
+
+    The nine LG units are three mirrored pairs and a triangle whose own centroid is the centre. The
+    mirror image of that triangle is three spare units, so diode and HG can go in mirrored pairs.
+    """
+    plan = {(0, 0): "F"}
+    for column, row in [(-2, 0), (1, 1), (1, -1), (6, 3), (-6, -3), (-6, 3), (6, -3), (0, 5), (0, -5)]:
+        plan[(column, row)] = "L"
+    for column, row in [(2, 0), (-1, -1), (-1, 1), (9, 6), (-9, -6), (-9, 6), (9, -6), (0, 6), (0, -6)]:
+        plan[(column, row)] = "S"
+    half = [(column, row) for row in range(rows // 2 + 1) for column in range(-(columns // 2), columns // 2 + 1)
+            if (row > 0 or column > 0) and (column, row) not in plan]
+    for index, (column, row) in enumerate(half):
+        kind = "H" if index % 3 == 2 else "D"
+        plan[(column, row)] = plan[(-column, -row)] = kind
+    return plan
+
+
+def via_stack(drawing, x, y, top):
+    """2 by 2 cuts from Metal1 up to Metal3 or Metal4 on a VDD bar, centred at (x, y)."""
+    pitch = VIA + VIA_SPACE
+    layers = [VIA1, VIA2, VIA3][: top - 1]
+    for cut in layers:
+        for dx in (-pitch / 2, pitch / 2):
+            for dy in (-pitch / 2, pitch / 2):
+                drawing.box(cut, x + dx - VIA / 2, y + dy - VIA / 2, x + dx + VIA / 2, y + dy + VIA / 2)
+    drawing.box(METAL2, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+def via2(drawing, x, y):
+    drawing.box(VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def gate_tap(drawing, bar, x):
+    """Gate bar carried left to x and up to the Metal3 track over it through a Metal2 pad."""
+    cy = (bar[1] + bar[3]) / 2
+    drawing.box(METAL1, x, bar[1], bar[0], bar[3])
+    drawing.box(VIA1, x + 0.05, cy - VIA / 2, x + 0.05 + VIA, cy + VIA / 2)
+    drawing.box(METAL2, x, cy - 0.2, x + 0.8, cy + 0.2)
+    drawing.box(VIA2, x + 0.56, cy - VIA / 2, x + 0.56 + VIA, cy + VIA / 2)
+
+
+def tie_dummy(drawing, finger, cascode, y_bar):
+    """Every terminal of a dummy finger and its dummy cascode to VDD, through the finger's first column."""
+    d = drawing
+    first = finger.columns[0]
+    for column in finger.columns:
+        d.box(METAL1, column - CONTACT / 2, y_bar, column + CONTACT / 2, finger.bottom + 0.01)
+    bar = finger.gates()
+    bottom = [cascode.bottom_bar(parity) for parity in (0, 1)]
+    d.box(METAL1, first - CONTACT / 2, bar[1], bar[0], bar[3])
+    d.box(METAL1, first - CONTACT / 2, finger.top - 0.01, first + CONTACT / 2, bottom[0][3])
+    d.box(METAL1, first - CONTACT / 2, bottom[0][1], bottom[0][0], bottom[0][3])
+    cascode_bar = cascode.gates()
+    top_first = cascode.columns[0]
+    d.box(METAL1, top_first - CONTACT / 2, cascode.top - 0.01, top_first + CONTACT / 2, cascode_bar[3])
+    d.box(METAL1, top_first - CONTACT / 2, cascode_bar[1], cascode_bar[0], cascode_bar[3])
+
+
+def mirror_unit(drawing, kind, x, y_bar, y_finger, y_cascode, tracks):
+    d = drawing
+    finger = Mos(d, x, y_finger, 10, 1, 5, "pmos")
+    if kind == "S":
+        cascode = Mos(d, x + CASCODE_OFFSET, y_cascode, 20, 0.5, 5, "pmos")
+        tie_dummy(d, finger, cascode, y_bar)
+        return None
+
+    for column in finger.columns[0::2]:
+        d.box(METAL1, column - CONTACT / 2, y_bar, column + CONTACT / 2, finger.bottom + 0.01)
+    strap = finger.strap(1, y_finger + 0.15, y_finger + 1.85)
+    gate_tap(d, finger.gates(), x - 0.5)
+    if kind == "F":
+        return strap
+
+    cascode = Mos(d, x + CASCODE_OFFSET, y_cascode, 20, 0.5, 5, "pmos")
+    source = cascode.bottom_bar(0)
+    riser = finger.columns[3]
+    d.box(METAL2, riser - 0.15, y_finger + 1.0, riser + 0.15, source[3])
+    d.via1_row(riser - 0.15, riser + 0.15, (source[1] + source[3]) / 2)
+    cascode.strap(1, y_cascode + 0.15, y_cascode + 3.85)
+    gate_tap(d, cascode.gates(), x + CASCODE_OFFSET - 0.5)
+    for column in (finger.columns[2], finger.columns[4]):
+        via2(d, column, tracks[SOURCE_TRACK[kind]])
+    for column in (cascode.columns[2], cascode.columns[4]):
+        for dy in (-0.21, 0.21):
+            via2(d, column, tracks[DRAIN_TRACK[kind]] + dy)
+    return None
+
+
+def mirror(layout):
+    d = Drawing(layout, "mirror")
+    plan = mirror_pattern()
+    columns, rows = 19, 13
+
+    # x plan: VDD strap, spines, end dummy, units, end dummy, spines, VDD strap
+    strap_width = 3.0
+    spine_left = {net: strap_width + 0.7 + SPINE_PITCH * (len(SPINES) - 1 - k) for k, net in enumerate(SPINES)}
+    row_left = strap_width + 0.7 + SPINE_PITCH * (len(SPINES) - 1) + SPINE_WIDTH + 1.0
+    end_width = 2 * 1.38 + 0.3
+    first_slot = row_left + end_width + 1.0
+    last_slot = first_slot + SLOT * (columns - 1)
+    right_dummy = last_slot + 7.2 + 1.0
+    row_right = right_dummy + end_width
+    spine_right = {net: row_right + 1.0 + SPINE_PITCH * k for k, net in enumerate(SPINES)}
+    width = row_right + 1.0 + SPINE_PITCH * (len(SPINES) - 1) + SPINE_WIDTH + 0.7 + strap_width
+    centre = width / 2
+    straps = [first_slot - 0.5] + [first_slot + SLOT * j + 7.7 for j in range(columns)]
+
+    def spine_box(net, side):
+        x = spine_left[net] if side == "left" else spine_right[net]
+        return x, x + SPINE_WIDTH
+
+    def track(net, y, height):
+        x1 = spine_box(net, "left")[0]
+        x2 = spine_box(net, "right")[1]
+        d.box(METAL3, x1, y - height / 2, x2, y + height / 2)
+        for side in ("left", "right"):
+            a, b = spine_box(net, side)
+            for dy in ((-0.21, 0.21) if height > 0.5 else (0.0,)):
+                via2(d, (a + b) / 2, y + dy)
+
+    def vdd_bar(y0):
+        ntap = d.layout.create_cell("ntap1", "SG13_dev", {"w": f"{round(row_right - row_left, 2)}u", "l": "1.0u"})
+        d.place(ntap, row_left, y0)
+        d.box(METAL1, 0, y0, width, y0 + 1.0)
+        d.box(METAL3, 0, y0, width, y0 + 1.0)
+        for x in straps + [strap_width / 2, width - strap_width / 2]:
+            via_stack(d, x, y0 + 0.5, 4)
+
+    # LG input dummies, two rows under the array and two over it
+    def dummy_row(y0, count):
+        vdd_bar(y0)
+        y_device = y0 + 1.6
+        x = round((centre - (count * 0.88 + 0.3) / 2) / 0.01) * 0.01
+        row = Mos(d, x, y_device, 4 * count, 0.5, count, "pmos")
+        for column in row.columns[0::2]:
+            d.box(METAL1, column - CONTACT / 2, y0 + 0.99, column + CONTACT / 2, y_device + 0.01)
+        strap = row.strap(1, y_device + 0.15, y_device + 3.85)
+        for column in row.columns[2:-1:4]:
+            for dy in (-0.21, 0.21):
+                via2(d, column, y_device + 2.0 + dy)
+        track("LG", y_device + 2.0, 0.8)
+        bar = row.gates()
+        first = row.columns[0]
+        d.box(METAL1, first - CONTACT / 2, row.top - 0.01, first + CONTACT / 2, bar[3])
+        d.box(METAL1, first - CONTACT / 2, bar[1], bar[0], bar[3])
+        return strap
+
+    y = 0.0
+    for count in LG_DUMMY_ROWS[:2]:
+        dummy_row(y, count)
+        y += DUMMY_ROW
+    array_bottom = y
+
+    # units, one row of the plan at a time
+    feed = None
+    for row in range(-(rows // 2), rows // 2 + 1):
+        y0 = y
+        y_finger = y0 + 1.6
+        y_cascode = y_finger + 3.5
+        vdd_bar(y0)
+        tracks = {net: y_finger + offset for net, (offset, _) in TRACKS.items()}
+        for net, (offset, height) in TRACKS.items():
+            track(net, y_finger + offset, height)
+        for x in (row_left, right_dummy):
+            finger = Mos(d, x, y_finger, 4, 1, 2, "pmos")
+            cascode = Mos(d, x + 0.5, y_cascode, 8, 0.5, 2, "pmos")
+            tie_dummy(d, finger, cascode, y0 + 0.99)
+        for column in range(-(columns // 2), columns // 2 + 1):
+            x = first_slot + SLOT * (column + columns // 2)
+            strap = mirror_unit(d, plan[(column, row)], x, y0 + 0.99, y_finger, y_cascode, tracks)
+            feed = strap or feed
+        y += ROW
+    array_top = y
+
+    for count in LG_DUMMY_ROWS[2:]:
+        dummy_row(y, count)
+        y += DUMMY_ROW
+    vdd_bar(y)
+    top = y + 1.0
+
+    # spines, and the DRAIN gate sense joined to the diode drains at one point under the array
+    force_y, sense_y = -2.0, -3.4
+    for net in SPINES:
+        low = {"DRAIN": force_y - 0.4, "SENSE": sense_y - 0.2}.get(net, 0.0)
+        for side in ("left", "right"):
+            a, b = spine_box(net, side)
+            d.box(METAL2, a, low, b, top)
+    d.box(METAL3, spine_box("DRAIN", "left")[0], force_y - 0.4, spine_box("DRAIN", "right")[1], force_y + 0.4)
+    d.box(METAL3, spine_box("SENSE", "left")[0], sense_y - 0.2, spine_box("SENSE", "right")[1], sense_y + 0.2)
+    for net, y_bus, pair in (("DRAIN", force_y, (-0.21, 0.21)), ("SENSE", sense_y, (0.0,))):
+        for side in ("left", "right"):
+            a, b = spine_box(net, side)
+            for dy in pair:
+                via2(d, (a + b) / 2, y_bus + dy)
+    d.box(METAL3, centre - 0.4, sense_y, centre + 0.4, force_y)
+
+    # VDD straps: Metal1, Metal3 and Metal4 at both sides, Metal4 over every gap between units
+    for x1 in (0.0, width - strap_width):
+        for layer in (METAL1, METAL3, METAL4):
+            d.box(layer, x1, 0.0, x1 + strap_width, top)
+    for x in straps:
+        d.box(METAL4, x - 3.0, -5.0, x + 3.0, top + 4.0)
+    for x1 in (0.0, width - strap_width):
+        d.box(METAL4, x1, -5.0, x1 + strap_width, top + 4.0)
+    d.box(METAL4, 0.0, -5.0, width, -4.0)
+    d.box(METAL4, 0.0, top + 3.0, width, top + 4.0)
+    d.box(NWELL, row_left - 1.0, -0.5, row_right + 1.0, top + 0.5)
+
+    # ports
+    d.label(METAL1_LABEL, "VDD", strap_width / 2, (array_bottom + array_top) / 2)
+    d.label(METAL3_LABEL, "DRAIN", centre, force_y)
+    middle = (array_bottom + array_top) / 2
+    for net in ("HG", "LG", "VCP"):
+        a, b = spine_box(net, "left")
+        d.label(METAL2_LABEL, net, (a + b) / 2, middle)
+    d.label(METAL2_LABEL, "FEED", (feed[0] + feed[2]) / 2, (feed[1] + feed[3]) / 2)
+    return d
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(folder, exist_ok=True)
-    for draw in (conveyor, replica):
+    for draw in (conveyor, replica, mirror):
         layout = db.Layout()
         layout.dbu = 0.001
         top = draw(layout).cell
