@@ -3,14 +3,21 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: setup typical test pytest signoff plots layout
+.PHONY: setup typical test pytest signoff plots layout layout-picture
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
-# drawn cells, written to build/layout
+# drawn cells, written to build/layout, and the mirror's merged extraction
 layout:
 	$(PYTHON_EXE) layout/core.py build/layout
+	signoff extract signoff/mirror.toml mirror
+	mkdir -p build/merged
+	$(PYTHON) layout/merge.py build/extracted/mirror.spice build/merged/mirror.spice
+
+# picture of the drawn mirror for the layout description
+layout-picture: layout
+	$(PYTHON_EXE) layout/core.py --picture build/layout/mirror.gds doc/plots/mirror_array.png
 
 # the channel at typical, with its results table
 typical: setup

@@ -9,6 +9,7 @@ sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
 
+ACTIVE = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -542,7 +543,25 @@ def mirror(layout):
     return d
 
 
+def picture(gds, target):
+    """PNG of the drawn array with diffusion, poly and the two lower metals only."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.max_hier()
+    view.set_config("text-visible", "false")
+    shown = {ACTIVE, GATPOLY, METAL1, METAL2}
+    for layer in view.each_layer():
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
+    view.zoom_fit()
+    view.save_image_with_options(target, 900, 760, 0, 0, 0, db.DBox(), False)
+
+
 def main():
+    if sys.argv[1:2] == ["--picture"]:
+        picture(*sys.argv[2:4])
+        return
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(folder, exist_ok=True)
     for draw in (conveyor, replica, mirror):
