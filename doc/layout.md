@@ -1,13 +1,14 @@
 # Layout of the core
 
-The conveyor and the replica are drawn by one klayout.db script, `layout/core.py`, from the kit's PCells (nmos, rsil
-and ptap1 of the SG13_dev library) and wired with plain rectangles on Metal1, Via1 and Metal2. `make layout` writes
-`build/layout/conveyor.gds` and `build/layout/replica.gds` in about a second. The mirror and the trim will be added to
-the same script, a function for each cell. Nothing is committed from build/.
+The conveyor, the replica and the mirror are drawn by one klayout.db script, `layout/core.py`, from the kit's PCells
+(nmos, pmos, rsil, ntap1 and ptap1 of the SG13_dev library) and wired with plain rectangles, on Metal1 and Metal2 in
+the small cells and up to Metal4 in the mirror. `make layout` writes `build/layout/conveyor.gds`, `replica.gds` and
+`mirror.gds`, then extracts the mirror and merges its fingers (see Extraction and device counts), in about 23 s. The
+trim will be added to the same script. Nothing is committed from build/.
 
 ## How a device is wired
 
-Every transistor is one nmos PCell with all its fingers. The PCell leaves each contact column and each gate stripe on
+Every transistor of the conveyor and the replica is one nmos PCell with all its fingers. The PCell leaves each contact column and each gate stripe on
 its own, so the script joins them the same way everywhere:
 
 - the gate stripes by a poly bar just above the active area, contacted along its length to a Metal1 bar,
@@ -71,6 +72,72 @@ the layout and 10.3% from the schematic, while HG runs 5.1% and 4.3% under 50 uA
 HG, such as eight `w=50u l=1u ng=5` devices in series, gave 6.08 uA against 48.57 uA for HG at typical in a schematic
 run (a ratio of 7.98), and it could be interdigitated finger for finger.
 
+## Mirror
+
+The mirror is one array of 13 rows by 19 units. A unit is five 2u/1u fingers (one pmos PCell) with its five 4u/0.5u
+cascode fingers in a second PCell right above it, so every finger has its own cascode beside it. The array holds 152
+diode units, 76 HG, 9 LG, the FEED unit and 9 spare units, and the plan is point-symmetric about the FEED unit at
+the centre:
+
+```
+SHDDHDDHDSDHDDHDDHS
+HDDHDDHDDLHDDHDDHDD
+DHDDHDDHDDHDDHDDHDD
+HDDLHDDHDDHDDHDLDHD
+DHDDHDDHDDHDDHDDHDD
+HDDHDDHDSDLHDDHDDHD
+DDHDDHDLDFDSDHDDHDD
+DHDDHDDHSDLDHDDHDDH
+DDHDDHDDHDDHDDHDDHD
+DHDLDHDDHDDHDDHLDDH
+DDHDDHDDHDDHDDHDDHD
+DDHDDHDDHLDDHDDHDDH
+SHDDHDDHDSDHDDHDDHS
+```
+
+Diode (D) and HG (H) units come in mirrored pairs, D D H along the upper half, so each row holds about the same share
+of both. LG has an odd count, so six LG units are mirrored pairs and the other three form a triangle around the
+centre whose own centroid is the centre. The mirror image of that triangle, and three more pairs at the edges, are
+spare units (S). Diode, HG, LG and FEED therefore share one centroid exactly, which `mirror_pattern()` in the script
+can be checked against. The FEED unit has no cascode, because its cascodes are the trim's split units.
+
+Spare units and the two-finger dummies at both ends of every row (finger and cascode) have gate, source and drain on
+VDD, so LVS drops them as shorted dummies. The 491 LG input dummies are off 4u/0.5u cascodes in four rows of their
+own, two under the array and two over it (123, 123, 123 and 122 fingers), with their drains on LG.
+
+### Wiring
+
+Each row starts with an ntap1 strip under a VDD bar of Metal1 and Metal3, which ties the n-well to VDD in every row.
+The finger sources drop to that bar, the finger drains go through Via1 to a Metal2 strap, and a Metal2 riser carries
+them up to the source bar of the unit's own cascode. Horizontal Metal3 tracks run over every row, one per net, and
+each unit drops Via2 onto its own:
+
+| Track | Over | Net |
+|---|---|---|
+| DIODE, HGS, LGS | finger drain straps | finger drain of each kind |
+| SENSE | finger gate bars | DRAIN, gate side |
+| DRAIN, HG, LG | cascode drain straps | cascode drain of each kind |
+| VCP | cascode gate bars | VCP |
+
+At both sides of the array the tracks land on vertical Metal2 spines, one per net on each side, so every row is fed
+from both ends. The diode current flows to DRAIN through the DRAIN spines, while the finger gates hang on the SENSE
+spines, which carry no DC current. The two networks join at one point, the middle of the DRAIN bus under the array,
+so the IR drop of the diode current never reaches a gate. VDD comes in on Metal1, Metal3 and Metal4 straps at both
+sides and on a 6 um Metal4 strap over every gap between units, each stacked down to the VDD bar of every row. Every
+unit is then fed from the straps on its two sides, and the source network is symmetric about both axes of the array.
+
+| Port | Layer | Where |
+|---|---|---|
+| VDD | Metal1 | left VDD strap |
+| DRAIN | Metal3 | middle of the DRAIN bus under the array |
+| HG, LG, VCP | Metal2 | left spine of each |
+| FEED | Metal2 | drain strap of the centre unit |
+
+![drawn mirror, diffusion, poly, Metal1 and Metal2](plots/mirror_array.png)
+
+In the picture, the spare units are the ones without a Metal2 riser, and the centre unit has no cascode.
+`make layout-picture` renders it from the GDS.
+
 ## Extraction and device counts
 
 Magic extracts every gate stripe and every resistor segment as its own device, and signoff merges the parallel
@@ -80,6 +147,17 @@ fingers and the series segments before it compares them with the schematic.
 |---|---|---|---|---|---|
 | conveyor | 3 | 32 | 30 | 2 | 1716 |
 | replica | 7 | 46 | 26 | 20 | 7016 |
+| mirror | 8 | 3060 | 3060 | 0 | 32025 |
+
+Of the mirror's 3060 devices, 2866 are the schematic's fingers and 194 are shorted dummies (90 in the spare units, 104
+at the row ends). Simulated as Magic writes it, the mirror_gain bench took 36.5 s of ngspice at typical against
+0.45 s for the schematic, so the mirror is signed off on its own merged netlist. `layout/merge.py` reads
+`build/extracted/mirror.spice` and writes `build/merged/mirror.spice`, which the `extracted` key of
+`signoff/mirror.toml` names. It joins fingers with the same nets, model, finger width and length into one device
+with `ng` fingers, sums their junction areas and perimeters (swapping drain and source figures where Magic wrote a
+finger the other way round), and leaves out fingers whose four terminals are on one net. Every wire capacitance is
+kept as extracted (7286 fF). The merged netlist has 8 devices, matches the schematic in `signoff run`, and runs the
+same bench in 0.9 s.
 
 Each resistor body is also left as a floating node with its own capacitance (`Rfloat` lines in the netlist), which
 is harmless.
@@ -95,13 +173,34 @@ at 10 uA, and VG or VCN from a copy of the bias block's own reference device, ea
 | conveyor_sink_current (%, against 100 uA) | -5 to 5 | -1.25 | 0.08 | -3.12 | -2.62 |
 | replica_sink_currents, HG (%, against 50 uA) | -12 to 5 | -3.74 | -2.38 | -5.11 | -5.09 |
 | replica_sink_currents, LG (%, against 6.25 uA) | -12 to 5 | -8.34 | -4.37 | -11.18 | -11.35 |
+| mirror_ratio_drift (%) | -0.1 to 0.1 | -6.2e-6 | -6.0e-6 | -6.2e-6 | -2.2e-8 |
 
 The replica's lower limit is set by the LG sink described above and leaves it 0.65% of margin at fast_1p26V_m20C.
 From the schematic the same figures are -0.65, 0.64, -2.59 and -1.97% for the conveyor, and for the replica -2.87 and
 -7.31, -1.57 and -3.39, -4.34 and -10.27, -4.15 and -10.26%. The layout sits 0.5 to 1% lower, mostly from the
 resistor heads.
 
-Both configurations pass `signoff run` with zero DRC errors, an LVS match and the row met at every corner. The
+The mirror's bench (`benches/mirror_gain.sp`) sinks the conveyor's current from DRAIN, holds HG, LG and the drain of
+one trim-like cascode on FEED at 0.54 VDD, and takes VCP from a copy of the bias block's cascode replica and divider.
+It prints the incremental HG and LG gains over the diode between 100 and 300 uA and between 2.4 and 2.6 mA, and the
+row judges the change of their ratio. The ratio is trimmed, so a fixed error in it is taken out and only the drift
+counts. The limit of 0.1% is what the ratio budget after trim leaves unallotted (0.40% of 0.5%). Incremental gains
+are used because LG carries a constant of about 60 nA at slow_1p14V_85C (most likely leakage of the 491 off dummies),
+which shifts the large-signal LG gain at rest by about 0.6% but is taken out with the pedestal. The gains on the merged netlist:
+
+| Corner | HG, rest | HG, peak | LG, rest | LG, peak |
+|---|---|---|---|---|
+| typ_1p20V_27C | 0.49983 | 0.49982 | 0.059190 | 0.059189 |
+| slow_1p14V_85C | 0.49968 | 0.49901 | 0.059172 | 0.059093 |
+| slow_1p14V_m20C | 0.50005 | 0.49927 | 0.059216 | 0.059124 |
+| fast_1p26V_m20C | 0.50183 | 0.50000 | 0.059427 | 0.059210 |
+
+With capacitance only, the extracted mirror has no IR drop and every unit has the same junctions, so the drift is as
+small as on the schematic. The row is there for the source network, which only `parasitics = "rc"` shows.
+
+All three configurations pass `signoff run` with zero DRC errors, an LVS match and the row met at every corner. The
 extraction is capacitance only, mismatch is not simulated, and the density and antenna rules are not run on these
 cells. While drawing, `signoff extract signoff/replica.toml replica` runs the match and writes
-`build/extracted/replica.spice` in about 2.5 s. A whole `signoff run` of one cell takes about 22 s, most of it in DRC.
+`build/extracted/replica.spice` in about 2.5 s. A whole `signoff run` of one cell takes about 22 s, most of it in DRC. For the mirror, `signoff extract` takes 17 s and
+a whole `signoff run` with two cores 70 s (DRC 69 s, LVS 21 s, extraction 18 s and the four corners 54 s, partly in
+parallel).
