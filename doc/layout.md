@@ -198,6 +198,20 @@ which shifts the large-signal LG gain at rest by about 0.6% but is taken out wit
 With capacitance only, the extracted mirror has no IR drop and every unit has the same junctions, so the drift is as
 small as on the schematic. The row is there for the source network, which only `parasitics = "rc"` shows.
 
+The mirror was extracted once with `parasitics = "rc"` in a configuration kept outside the project (35367 wire
+resistors, 434 s of extraction), and the same bench was run on it at three corners. ngspice's default solver had not
+finished the operating point after 14 minutes, so these runs added `klu` to the bench's options and took 1.7 to
+2.7 minutes each. slow_1p14V_m20C was not run. Against the capacitance-only figures above, the gains move by:
+
+| Corner | HG, rest | HG, peak | LG, rest | LG, peak | Ratio drift, rc |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | +0.016% | +0.027% | +0.016% | +0.029% | -0.0015% |
+| slow_1p14V_85C | +0.005% | +0.052% | +0.005% | +0.058% | -0.0064% |
+| fast_1p26V_m20C | +0.048% | +0.023% | +0.048% | +0.023% | -0.0003% |
+
+HG and LG move together within 0.006%, so the source straps keep the ratio's drift some 15 times inside the row's
+limit. Both gains rise a little because the diode, with twice the HG fingers, loses more of its Vsg to the straps.
+
 All three configurations pass `signoff run` with zero DRC errors, an LVS match and the row met at every corner. The
 extraction is capacitance only, mismatch is not simulated, and the density and antenna rules are not run on these
 cells. While drawing, `signoff extract signoff/replica.toml replica` runs the match and writes
