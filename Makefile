@@ -11,7 +11,7 @@ setup:
 # drawn cells, written to build/layout, and the mirror's merged extraction
 layout:
 	$(PYTHON_EXE) layout/core.py build/layout
-	signoff extract signoff/mirror.toml mirror
+	signoff extract layout/magic.toml mirror
 	mkdir -p build/merged
 	$(PYTHON) layout/merge.py build/extracted/mirror.spice build/merged/mirror.spice
 

@@ -153,7 +153,8 @@ Of the mirror's 3060 devices, 2866 are the schematic's fingers and 194 are short
 at the row ends). Simulated as Magic writes it, the mirror_gain bench took 36.5 s of ngspice at typical against
 0.45 s for the schematic, so the mirror is signed off on its own merged netlist. `layout/merge.py` reads
 `build/extracted/mirror.spice` and writes `build/merged/mirror.spice`, which the `extracted` key of
-`signoff/mirror.toml` names. It joins fingers with the same nets, model, finger width and length into one device
+`signoff/mirror.toml` names. Magic's netlist comes from `signoff extract layout/magic.toml mirror`, a configuration
+without that key, because with it `signoff extract` copies the project's own netlist instead. It joins fingers with the same nets, model, finger width and length into one device
 with `ng` fingers, sums their junction areas and perimeters (swapping drain and source figures where Magic wrote a
 finger the other way round), and leaves out fingers whose four terminals are on one net. Every wire capacitance is
 kept as extracted (7286 fF). The merged netlist has 8 devices, matches the schematic in `signoff run`, and runs the
@@ -210,7 +211,7 @@ finished the operating point after 14 minutes, so these runs added `klu` to the 
 | fast_1p26V_m20C | +0.048% | +0.023% | +0.048% | +0.023% | -0.0003% |
 
 HG and LG move together within 0.006%, so the source straps keep the ratio's drift some 15 times inside the row's
-limit. Both gains rise a little because the diode, with twice the HG fingers, loses more of its Vsg to the straps.
+limit. Both gains rise a little, so the diode loses slightly more of its Vsg to the straps than the copies do.
 
 All three configurations pass `signoff run` with zero DRC errors, an LVS match and the row met at every corner. The
 extraction is capacitance only, mismatch is not simulated, and the density and antenna rules are not run on these

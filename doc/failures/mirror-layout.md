@@ -17,3 +17,8 @@ corner.
 
 **Operating point.** At typ_1p20V_27C and both slow corners ngspice needs source stepping for this bench's operating
 point, after both gmin steppings fail. Source stepping completes and no transient fallback is used.
+
+**Extraction from a clean build.** `make layout` first called `signoff extract signoff/mirror.toml mirror`, which
+refused to run once the configuration named `build/merged/mirror.spice` as its `extracted` netlist and that file did
+not exist yet ("there is no file build/merged/mirror.spice"). With the file present, it copies that netlist rather
+than Magic's. `make layout` now extracts through `layout/magic.toml`, which lists the mirror without the key.
