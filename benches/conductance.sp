@@ -25,12 +25,11 @@ vhg hg 0 dc {rest_level} ac 1
 vlg lg 0 dc {rest_level} ac 0
 
 .control
-* the kit computes drain junctions when ad is left unset; they must carry capacitance
+* The kit computes drain junctions when ad is left unset, and they must carry capacitance. The
+* mirror and the replica come from their extraction, so the trim's LG units stand for the schematic.
 op
-let hg_cascode_cjd_ff = @n.xcore.xmirror.xhg_cas0.nsg13_lv_pmos[cjd] * 10e15
-let replica_cascode_cjd_ff = @n.xcore.xreplica.xhg_cas.nsg13_lv_nmos[cjd] * 1e15
-echo "hg_cascode_cjd_ff = $&hg_cascode_cjd_ff"
-echo "replica_cascode_cjd_ff = $&replica_cascode_cjd_ff"
+let trim_unit_cjd_ff = @n.xcore.xtrim.xlg5.nsg13_lv_pmos[cjd] * 1e15
+echo "trim_unit_cjd_ff = $&trim_unit_cjd_ff"
 
 ac dec 1 1k 10meg
 let into = -vhg#branch

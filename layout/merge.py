@@ -3,6 +3,10 @@
 import re
 import sys
 
+# PSP devices of a few hundred fingers stall ngspice's gmin stepping, so a merged device is written
+# as parallel devices of at most this many fingers, as the schematic is.
+MOST_FINGERS = 38
+
 
 def value(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -43,13 +47,18 @@ def merge(lines):
             device[name if flipped else other] += value(sizes.get(other, "0"))
 
     merged = []
-    for index, key in enumerate(order):
+    for key in order:
         device = devices[key]
         extra = " ".join(f"{k}={v}" for k, v in device["extra"].items())
-        merged.append(
-            f"X{index} {' '.join(device['nets'])} {device['model']} w={device['w'] * 1e6:.6g}u l={device['l']} "
-            f"ng={device['count']} ad={device['ad'] * 1e12:.6g}p as={device['as'] * 1e12:.6g}p "
-            f"pd={device['pd'] * 1e6:.6g}u ps={device['ps'] * 1e6:.6g}u {extra}".rstrip())
+        left = device["count"]
+        while left:
+            fingers = min(left, MOST_FINGERS)
+            share = fingers / device["count"]
+            left -= fingers
+            merged.append(
+                f"X{len(merged)} {' '.join(device['nets'])} {device['model']} w={device['w'] * share * 1e6:.6g}u "
+                f"l={device['l']} ng={fingers} ad={device['ad'] * share * 1e12:.6g}p as={device['as'] * share * 1e12:.6g}p "
+                f"pd={device['pd'] * share * 1e6:.6g}u ps={device['ps'] * share * 1e6:.6g}u {extra}".rstrip())
     return kept, merged
 
 
