@@ -3,17 +3,20 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: setup typical test pytest signoff plots layout layout-picture
+.PHONY: setup typical test pytest signoff plots layout layout-gds layout-picture
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
 # drawn cells, written to build/layout, and the mirror's merged extraction
-layout:
-	$(PYTHON_EXE) layout/core.py build/layout
+layout: layout-gds
 	signoff extract layout/magic.toml mirror
 	mkdir -p build/merged
 	$(PYTHON) layout/merge.py build/extracted/mirror.spice build/merged/mirror.spice
+
+# the drawn cells' GDS alone, which a planted layout fault rebuilds
+layout-gds:
+	$(PYTHON_EXE) layout/core.py build/layout
 
 # picture of the drawn mirror for the layout description
 layout-picture: layout
