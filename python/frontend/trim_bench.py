@@ -22,9 +22,9 @@ SECTIONS = [(r"\b(mos)_(ss|ff|tt|sf|fs)(_mismatch)?\b", r"\1_tt\3"), (r"\b(res|c
 
 # Each code has its own 700 ns slot in one transient: the pins switch at the start of the slot, the two pulses
 # follow at 300 and 600 ns, each peak is taken against its own baseline, and the run stops 100 ns after the last.
-# A 0.5 ns step moved no ratio by more than 0.003% against 0.2 ns and takes 0.4 of the time (1 ns moved one by 0.014%).
-# Slots of 500 ns moved the ratio by up to 0.04%, so they stay at 700 ns.
-SLOT_NS, PULSES_NS, BASELINE_NS, WINDOW_NS, EDGE_NS, STEP_NS = 700, (300, 600), 50, 100, 1, 0.5
+# Against a 0.2 ns step, 1 ns moved no ratio by more than 0.014% (a twelfth of an LSB) and takes a quarter of the
+# time. Slots of 500 ns moved the ratio by up to 0.04%, so they stay at 700 ns.
+SLOT_NS, PULSES_NS, BASELINE_NS, WINDOW_NS, EDGE_NS, STEP_NS = 700, (300, 600), 50, 100, 1, 1
 
 STIMULUS = """
 .include {root}/circuits/channel.sp
