@@ -315,8 +315,16 @@ SPINE_WIDTH = 0.8
 SPINES = ["DIODE", "HGS", "LGS", "SENSE", "VCP", "HG", "LG", "DRAIN"]
 TRACKS = {
     "DIODE": (0.45, 0.32), "HGS": (1.0, 0.32), "LGS": (1.55, 0.32), "SENSE": (2.33, 0.4),
-    "DRAIN": (4.3, 0.8), "HG": (5.5, 0.8), "LG": (6.7, 0.8), "VCP": (7.83, 0.4),
+    "DRAIN": (4.3, 0.8), "HG": (5.78, 0.8), "LG": (6.95, 0.8), "VCP": (7.83, 0.4),
 }
+SHIELD_TRACK = (5.04, 0.2)
+
+# drain strap extent of each net, from the bottom of the finger group
+STRAPS = {
+    "DIODE": (0.15, 0.8), "HGS": (0.7, 1.3), "LGS": (1.25, 1.85),
+    "DRAIN": (3.65, 4.95), "HG": (5.1, 6.45), "LG": (6.4, 7.35),
+}
+TRUNK = 0.3
 SOURCE_TRACK = {"D": "DIODE", "H": "HGS", "L": "LGS"}
 DRAIN_TRACK = {"D": "DRAIN", "H": "HG", "L": "LG"}
 LG_DUMMY_ROWS = [123, 123, 123, 122]
@@ -392,17 +400,22 @@ def mirror_unit(drawing, kind, x, y_bar, y_finger, y_cascode, tracks):
 
     for column in finger.columns[0::2]:
         d.box(METAL1, column - CONTACT / 2, y_bar, column + CONTACT / 2, finger.bottom + 0.01)
-    strap = finger.strap(1, y_finger + 0.15, y_finger + 1.85)
-    gate_tap(d, finger.gates(), x - 0.5)
     if kind == "F":
+        strap = finger.strap(1, y_finger + 0.15, y_finger + 1.85)
+        gate_tap(d, finger.gates(), x - 0.5)
         return strap
 
+    # drain straps only as high as the unit's own track, so other nets' tracks never pass over them
+    low, high = STRAPS[SOURCE_TRACK[kind]]
+    finger.strap(1, y_finger + low, y_finger + high)
+    gate_tap(d, finger.gates(), x - 0.5)
     cascode = Mos(d, x + CASCODE_OFFSET, y_cascode, 20, 0.5, 5, "pmos")
     source = cascode.bottom_bar(0)
     riser = finger.columns[3]
-    d.box(METAL2, riser - 0.15, y_finger + 1.0, riser + 0.15, source[3])
+    d.box(METAL2, riser - 0.15, y_finger + (low + high) / 2, riser + 0.15, source[3])
     d.via1_row(riser - 0.15, riser + 0.15, (source[1] + source[3]) / 2)
-    cascode.strap(1, y_cascode + 0.15, y_cascode + 3.85)
+    low, high = STRAPS[DRAIN_TRACK[kind]]
+    cascode.strap(1, y_finger + low, y_finger + high)
     gate_tap(d, cascode.gates(), x + CASCODE_OFFSET - 0.5)
     for column in (finger.columns[2], finger.columns[4]):
         via2(d, column, tracks[SOURCE_TRACK[kind]])
@@ -444,7 +457,32 @@ def mirror(layout):
             for dy in ((-0.21, 0.21) if height > 0.5 else (0.0,)):
                 via2(d, (a + b) / 2, y + dy)
 
+    # LGS and the array's LG stay inside the rows that hold LG units, joined on Metal4 trunks
+    lg_units = {}
+    for (column, row), kind in plan.items():
+        if kind == "L":
+            lg_units.setdefault(row, []).append(first_slot + SLOT * (column + columns // 2))
+    reach = {"LGS": (2.91, 5.67), "LG": (CASCODE_OFFSET + 1.91, CASCODE_OFFSET + 3.67)}
+    levels = {}
+
+    def trunk(net, row):
+        if net == "LGS":
+            return centre
+        return centre + SLOT if row > 0 else centre - SLOT
+
+    def branch(net, row, y, height, slots):
+        x_trunk = trunk(net, row)
+        for slot in slots:
+            xs = [slot + offset for offset in reach[net]] + [x_trunk]
+            d.box(METAL3, min(xs) - 0.4, y - height / 2, max(xs) + 0.4, y + height / 2)
+        for dy in ((-0.21, 0.21) if height > 0.5 else (0.0,)):
+            d.box(VIA3, x_trunk - VIA / 2, y + dy - VIA / 2, x_trunk + VIA / 2, y + dy + VIA / 2)
+        levels.setdefault(x_trunk, []).append(y)
+
+    vdd_levels = []
+
     def vdd_bar(y0):
+        vdd_levels.append(y0 + 0.5)
         ntap = d.layout.create_cell("ntap1", "SG13_dev", {"w": f"{round(row_right - row_left, 2)}u", "l": "1.0u"})
         d.place(ntap, row_left, y0)
         d.box(METAL1, 0, y0, width, y0 + 1.0)
@@ -453,7 +491,7 @@ def mirror(layout):
             via_stack(d, x, y0 + 0.5, 4)
 
     # LG input dummies, two rows under the array and two over it
-    def dummy_row(y0, count):
+    def dummy_row(y0, count, level):
         vdd_bar(y0)
         y_device = y0 + 1.6
         x = round((centre - (count * 0.88 + 0.3) / 2) / 0.01) * 0.01
@@ -465,6 +503,7 @@ def mirror(layout):
             for dy in (-0.21, 0.21):
                 via2(d, column, y_device + 2.0 + dy)
         track("LG", y_device + 2.0, 0.8)
+        branch("LG", level, y_device + 2.0, 0.8, [])
         bar = row.gates()
         first = row.columns[0]
         d.box(METAL1, first - CONTACT / 2, row.top - 0.01, first + CONTACT / 2, bar[3])
@@ -473,7 +512,7 @@ def mirror(layout):
 
     y = 0.0
     for count in LG_DUMMY_ROWS[:2]:
-        dummy_row(y, count)
+        dummy_row(y, count, -rows)
         y += DUMMY_ROW
     array_bottom = y
 
@@ -486,7 +525,13 @@ def mirror(layout):
         vdd_bar(y0)
         tracks = {net: y_finger + offset for net, (offset, _) in TRACKS.items()}
         for net, (offset, height) in TRACKS.items():
-            track(net, y_finger + offset, height)
+            if net not in reach:
+                track(net, y_finger + offset, height)
+            elif row in lg_units:
+                branch(net, row, y_finger + offset, height, lg_units[row])
+        # VDD shield between DRAIN and HG
+        shield = y_finger + SHIELD_TRACK[0]
+        d.box(METAL3, 0.0, shield - SHIELD_TRACK[1] / 2, width, shield + SHIELD_TRACK[1] / 2)
         for x in (row_left, right_dummy):
             finger = Mos(d, x, y_finger, 4, 1, 2, "pmos")
             cascode = Mos(d, x + 0.5, y_cascode, 8, 0.5, 2, "pmos")
@@ -499,18 +544,30 @@ def mirror(layout):
     array_top = y
 
     for count in LG_DUMMY_ROWS[2:]:
-        dummy_row(y, count)
+        dummy_row(y, count, rows)
         y += DUMMY_ROW
     vdd_bar(y)
     top = y + 1.0
+    for x, ys in levels.items():
+        d.box(METAL4, x - TRUNK / 2, min(ys) - 0.4, x + TRUNK / 2, max(ys) + 0.4)
 
     # spines, and the DRAIN gate sense joined to the diode drains at one point under the array
     force_y, sense_y = -2.0, -3.4
     for net in SPINES:
+        if net == "LGS":
+            continue
         low = {"DRAIN": force_y - 0.4, "SENSE": sense_y - 0.2}.get(net, 0.0)
         for side in ("left", "right"):
             a, b = spine_box(net, side)
             d.box(METAL2, a, low, b, top)
+
+    # VDD line between the DRAIN and LG spines
+    for side in ("left", "right"):
+        inner, outer = spine_box("LG", side), spine_box("DRAIN", side)
+        x = (max(inner[0], outer[0]) + min(inner[1], outer[1])) / 2
+        d.box(METAL2, x - 0.1, 0.0, x + 0.1, top)
+        for y_bar in vdd_levels:
+            d.box(VIA1, x - VIA / 2, y_bar - VIA / 2, x + VIA / 2, y_bar + VIA / 2)
     d.box(METAL3, spine_box("DRAIN", "left")[0], force_y - 0.4, spine_box("DRAIN", "right")[1], force_y + 0.4)
     d.box(METAL3, spine_box("SENSE", "left")[0], sense_y - 0.2, spine_box("SENSE", "right")[1], sense_y + 0.2)
     for net, y_bus, pair in (("DRAIN", force_y, (-0.21, 0.21)), ("SENSE", sense_y, (0.0,))):

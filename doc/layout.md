@@ -109,22 +109,38 @@ own, two under the array and two over it (123, 123, 123 and 122 fingers), with t
 
 Each row starts with an ntap1 strip under a VDD bar of Metal1 and Metal3, which ties the n-well to VDD in every row.
 The finger sources drop to that bar, the finger drains go through Via1 to a Metal2 strap, and a Metal2 riser carries
-them up to the source bar of the unit's own cascode. Horizontal Metal3 tracks run over every row, one per net, and
+them up to the source bar of the unit's own cascode. Horizontal Metal3 tracks run over the rows, one per net, and
 each unit drops Via2 onto its own:
 
-| Track | Over | Net |
-|---|---|---|
-| DIODE, HGS, LGS | finger drain straps | finger drain of each kind |
-| SENSE | finger gate bars | DRAIN, gate side |
-| DRAIN, HG, LG | cascode drain straps | cascode drain of each kind |
-| VCP | cascode gate bars | VCP |
+| Track | Over | Net | Rows |
+|---|---|---|---|
+| DIODE, HGS | finger drains | finger drain of each kind | every row |
+| LGS | finger drains | finger drain of LG units | rows with LG units, from the unit to the centre |
+| SENSE | finger gate bars | DRAIN, gate side | every row |
+| DRAIN | cascode drains | cascode drain of diode units | every row |
+| VDD shield | cascode drains | VDD | every row, between DRAIN and HG |
+| HG | cascode drains | cascode drain of HG units | every row |
+| LG | cascode drains | cascode drain of LG units | rows with LG units, from the unit to its LG trunk |
+| VCP | cascode gate bars | VCP | every row |
 
-At both sides of the array the tracks land on vertical Metal2 spines, one per net on each side, so every row is fed
-from both ends. The diode current flows to DRAIN through the DRAIN spines, while the finger gates hang on the SENSE
-spines, which carry no DC current. The two networks join at one point, the middle of the DRAIN bus under the array,
-so the IR drop of the diode current never reaches a gate. VDD comes in on Metal1, Metal3 and Metal4 straps at both
-sides and on a 6 um Metal4 strap over every gap between units, each stacked down to the VDD bar of every row. Every
-unit is then fed from the straps on its two sides, and the source network is symmetric about both axes of the array.
+The Metal2 drain straps of a unit cover only the height of the unit's own track, in the finger and in the cascode,
+so the tracks of other nets pass over the Metal1 contact columns rather than over a strap. The full-width tracks land
+on vertical Metal2 spines, one per net on each side, so every row is fed from both ends. The diode current flows to
+DRAIN through the DRAIN spines, while the finger gates hang on the SENSE spines, which carry no DC current. The two
+networks join at one point, the middle of the DRAIN bus under the array, so the IR drop of the diode current never
+reaches a gate.
+
+LGS and the array's share of LG are short branches rather than tracks. LG carries an eighth of HG's current, so a
+fixed wire on LGS slows the LG cascode more than the HG one, and a full-width LG track would couple to DRAIN as much
+as the HG track does. The LGS branches meet a Metal4 trunk at the centre of the array. The LG branches of the upper
+half meet a Metal4 trunk one slot right of the centre, which goes on up to the two LG dummy rows over the array. Those
+of the centre row and the lower half meet its point image one slot left of the centre, which goes down to the dummy
+rows under the array, and the dummy rows' LG tracks reach the LG spines. The trunks run in the 2.2 um gaps between the
+Metal4 VDD straps. A Metal2 VDD line runs between the DRAIN and LG spines on each side.
+
+VDD comes in on Metal1, Metal3 and Metal4 straps at both sides and on a 6 um Metal4 strap over every gap between
+units, each stacked down to the VDD bar of every row. Every unit is then fed from the straps on its two sides, and the
+source network is symmetric about both axes of the array.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -157,7 +173,7 @@ at the row ends). Simulated as Magic writes it, the mirror_gain bench took 36.5 
 without that key, because with it `signoff extract` copies the project's own netlist instead. It joins fingers with the same nets, model, finger width and length into one device
 with `ng` fingers, sums their junction areas and perimeters (swapping drain and source figures where Magic wrote a
 finger the other way round), and leaves out fingers whose four terminals are on one net. Every wire capacitance is
-kept as extracted (7286 fF). The merged netlist has 8 devices, matches the schematic in `signoff run`, and runs the
+kept as extracted (6643 fF). The merged netlist has 8 devices, matches the schematic in `signoff run`, and runs the
 same bench in 0.9 s.
 
 Each resistor body is also left as a floating node with its own capacitance (`Rfloat` lines in the netlist), which
@@ -174,7 +190,7 @@ at 10 uA, and VG or VCN from a copy of the bias block's own reference device, ea
 | conveyor_sink_current (%, against 100 uA) | -5 to 5 | -1.25 | 0.08 | -3.12 | -2.62 |
 | replica_sink_currents, HG (%, against 50 uA) | -12 to 5 | -3.74 | -2.38 | -5.11 | -5.09 |
 | replica_sink_currents, LG (%, against 6.25 uA) | -12 to 5 | -8.34 | -4.37 | -11.18 | -11.35 |
-| mirror_ratio_drift (%) | -0.1 to 0.1 | -6.2e-6 | -6.0e-6 | -6.2e-6 | -2.2e-8 |
+| mirror_ratio_drift (%) | -0.1 to 0.1 | -1.1e-8 | -4.0e-9 | -7.4e-9 | -2.0e-8 |
 
 The replica's lower limit is set by the LG sink described above and leaves it 0.65% of margin at fast_1p26V_m20C.
 From the schematic the same figures are -0.65, 0.64, -2.59 and -1.97% for the conveyor, and for the replica -2.87 and

@@ -22,3 +22,37 @@ point, after both gmin steppings fail. Source stepping completes and no transien
 refused to run once the configuration named `build/merged/mirror.spice` as its `extracted` netlist and that file did
 not exist yet ("there is no file build/merged/mirror.spice"). With the file present, it copies that netlist rather
 than Magic's. `make layout` now extracts through `layout/magic.toml`, which lists the mirror without the key.
+
+**Ratio moved by the cascode-source wiring.** With the extracted mirror, the trim bench put the HG/LG ratio about 2%
+above the schematic's at typical and another 0.5 to 0.7% higher at slow_1p14V_m20C. Every net then ran on a full-width
+Metal3 track over all 13 rows, so LGS, the node between the 45 LG fingers and their cascodes, carried as much track as
+HGS did for 380 fingers. LG carries an eighth of HG's current, so the same wire gives the LG cascode a much slower
+pole than the HG one. The LGS and HGS tracks were also 0.23 um apart, and the DRAIN track ran next to HG and crossed every diode
+unit's drain strap under HG and LG.
+
+The wiring was redrawn without touching the units, the plan, the VDD feed or the ports. LGS is now a branch in each row
+that holds LG units, from the units to a Metal4 trunk at the centre, and has no spines. The array's LG units reach two
+Metal4 trunks one slot either side of the centre, which continue to the LG dummy rows, so LG has no track on the other
+rows. Every drain strap covers only the height of its own net's track. A 0.2 um VDD track separates DRAIN from HG, and
+a Metal2 VDD line separates the DRAIN and LG spines. The table gives the wire capacitance of each net in
+build/merged/mirror.spice in fF (the sum of the C elements on the net, from `python3 layout/wirecap.py`), before and
+after:
+
+| Net | Before | After |
+|---|---:|---:|
+| lgs (45 fingers) | 929 (20.6 a finger) | 150 (3.3 a finger) |
+| hgs (380 fingers) | 1523 (4.0 a finger) | 1145 (3.0 a finger) |
+| diode (760 fingers) | 1651 (2.2 a finger) | 1506 (2.0 a finger) |
+| DRAIN | 2683 | 2569 |
+| HG | 1103 | 1027 |
+| LG | 1221 | 649 |
+| VCP | 1642 | 1547 |
+| DRAIN to HG | 351.5 | 32.5 |
+| DRAIN to LG | 90.2 | 8.2 |
+| HG to LG | 302.2 | 53.0 |
+| hgs to lgs | 478.3 | 52.4 |
+
+LGS now has 1.11 times the capacitance per finger of HGS. DRAIN couples to LG a quarter as much as to HG rather than
+an eighth. Most of both is the DRAIN track over the Metal1 drain columns of each HG or LG cascode, which goes with the
+unit count, and the rest on LG is its branches and trunks crossing the DRAIN tracks. `signoff run
+signoff/mirror.toml` passes DRC, LVS, the mirror_gain row and the planted fault with this wiring.
