@@ -56,3 +56,16 @@ LGS now has 1.11 times the capacitance per finger of HGS. DRAIN couples to LG a 
 an eighth. Most of both is the DRAIN track over the Metal1 drain columns of each HG or LG cascode, which goes with the
 unit count, and the rest on LG is its branches and trunks crossing the DRAIN tracks. `signoff run
 signoff/mirror.toml` passes DRC, LVS, the mirror_gain row and the planted fault with this wiring.
+
+The trim bench was run without mismatch samples (`signoff sim signoff/frontend.toml trim --corner CORNER --samples
+0`), on the schematic and on both extractions. The untrimmed ratio error is in %, and the last column is the error left
+at slow_1p14V_m20C with the code trimmed at typical:
+
+| Netlist | typ_1p20V_27C | slow_1p14V_m20C | slow_1p14V_m20C after the typical trim |
+|---|---:|---:|---:|
+| schematic | 0.148 | 0.141 | -0.024 |
+| extraction, before | 2.479 | 3.075 | 0.528 |
+| extraction, after | 0.158 | 0.441 | 0.269 |
+
+The offset at typical is gone, but about half of the shift with the corner is still there. Its cause was not found,
+and the full trim bench with mismatch samples was not run.
