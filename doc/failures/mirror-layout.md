@@ -27,8 +27,8 @@ than Magic's. `make layout` now extracts through `layout/magic.toml`, which list
 above the schematic's at typical and another 0.5 to 0.7% higher at slow_1p14V_m20C. Every net then ran on a full-width
 Metal3 track over all 13 rows, so LGS, the node between the 45 LG fingers and their cascodes, carried as much track as
 HGS did for 380 fingers. LG carries an eighth of HG's current, so the same wire gives the LG cascode a much slower
-pole than the HG one. The LGS and HGS tracks were also 0.23 um apart, and the DRAIN track ran next to HG and crossed every diode
-unit's drain strap under HG and LG.
+pole than the HG one. The LGS and HGS tracks were also 0.23 um apart, the DRAIN track ran next to HG, and the HG and
+LG tracks ran over the drain strap of every diode unit.
 
 The wiring was redrawn without touching the units, the plan, the VDD feed or the ports. LGS is now a branch in each row
 that holds LG units, from the units to a Metal4 trunk at the centre, and has no spines. The array's LG units reach two
@@ -67,5 +67,19 @@ at slow_1p14V_m20C with the code trimmed at typical:
 | extraction, before | 2.479 | 3.075 | 0.528 |
 | extraction, after | 0.158 | 0.441 | 0.269 |
 
-The offset at typical is gone, but about half of the shift with the corner is still there. Its cause was not found,
-and the full trim bench with mismatch samples was not run.
+The offset at typical is gone, but about half of the shift with the corner is still there. To find where it comes
+from, the same bench was run at slow_1p14V_m20C on copies of the merged netlist with some capacitances changed (these
+are not layouts):
+
+| Change to the merged netlist | After the typical trim (%) |
+|---|---:|
+| none | 0.269 |
+| DRAIN to LG cut to 3.9 fF (an eighth of DRAIN to HG) | 0.267 |
+| every DRAIN capacitance removed | 0.272 |
+| lgs scaled to 3.0 fF a finger, as hgs | 0.257 |
+| 15 fF from FEED to VDD | 0.286 |
+| every capacitance on diode, hgs and lgs removed | 0.056 |
+| diode capacitance scaled by 1.52 | 0.502 |
+
+So the rest of the shift follows the capacitance of the diode node (2.0 fF a finger) rather than the balance of lgs
+and hgs or the coupling to DRAIN, and it is still open. The full trim bench with mismatch samples was not run.
