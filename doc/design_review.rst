@@ -83,6 +83,88 @@ what the case would have cost.
      - Five whole fingers split by 64 identical cascode units switched in binary groups, so the split node settles
        like a finger's own cascode.
      - ``trim_step`` bench, code 31 to 32 at the peak of a 4 pC pulse, every corner (row ``trim_step_at_peak``).
+   * - DR-12
+     - The shaper inputs followed the output at half the differential swing, because the CMFB held the output
+       common mode and the signal enters INP alone. Every capacitance on an input node took charge from the
+       pulse: 1 pF on either input moved the untrimmed ratio by 4.3% at typical, so the ratio rested on the two
+       input capacitances agreeing within 0.02 pF at every corner and in the layout.
+     - blocks a row
+     - The CMFB senses INP and INN against VCM, which moved to 0.54 VDD so that OUTN keeps its NMOS side
+       saturated while it carries the whole swing. The sense degeneration went from 20 to 10 kOhm and the CM load
+       to 1.3 pF. The candidates are compared in ``doc/shaper-input-common-mode.md``.
+     - ``input_cap`` bench, own row ``input_cap_ratio_shift`` (1 pF on either input moves the untrimmed ratio by
+       at most 0.5%), every corner.
+   * - DR-13
+     - Trimmed ratio at slow hot, -0.58% on one sample of forty.
+     - blocks a row
+     - DR-12 removed the HG shaper's dynamic compression at slow hot.
+     - ``trim`` bench, ten samples at every corner, on the schematic and on the extracted core.
+   * - DR-14
+     - HG noise 3.62 fC at slow hot. The mirror gave 6.3 of 13.1 fC^2 and follows the standing current.
+     - blocks a row
+     - Standing current halved to 100 uA, the shaper's bias lines (IBIAS, vbp, vtail) filtered by rsil and
+       cap_cmim, and the CM sense degeneration halved. The sweep of standing current and finger size is in
+       ``doc/noise-sweep.md``.
+     - ``noise`` bench at slow hot, printing the largest sources.
+   * - DR-15
+     - HG full scale at typical 0.2834 V against 0.28 V, and 0.2775 V with every mirror finger as its own
+       device.
+     - blocks a row on the extracted core
+     - DR-12 returned the charge that the input nodes took. The mirror keeps its 2u/1u fingers for matching.
+     - ``channel`` bench at typical, on the schematic and with the drawn cells.
+   * - DR-16
+     - Magic extracts every gate stripe: the drawn mirror alone has 3060 devices against 8 schematic
+       instances, and a whole-channel run on such a netlist takes many times the schematic's CPU.
+     - blocks the CI time
+     - ``layout/merge.py`` merges the parallel fingers of Magic's netlist, keeping every junction and wire
+       capacitance, and the mirror is signed off on that netlist (``extracted``). The trim bench steps at 1 ns
+       instead of 0.1 ns and reuses its verify readings at typical.
+     - ``signoff/mirror.toml`` (LVS of the merged netlist); the trim bench prints ``trim_seconds``; the README
+       records the CI time.
+   * - DR-17
+     - LVS is judged per listed cell, so the trim's five feed fingers could not sit in the mirror's array while
+       they belonged to the trim cell.
+     - blocks LVS
+     - The five fingers moved into the mirror behind a new port FEED; the trim keeps the split units, switches
+       and buffers.
+     - LVS of the mirror (``signoff/mirror.toml``); ``trim_span`` and ``channel`` gave the same figures before and
+       after the move.
+   * - DR-18
+     - 0.1 Ohm of source-feed difference between diode and a copy moves that copy by 0.1%, and a
+       capacitance-only extraction does not see it.
+     - eats a margin
+     - VDD feeds the array from both sides and over every gap between units, symmetric about both axes.
+     - One extraction of the mirror with ``parasitics = "rc"`` outside CI: the ratio drift moved by 0.0015% or
+       less at typical, slow hot and fast cold (``doc/layout.md``).
+   * - DR-19
+     - No DC operating point for the whole channel at slow cold, so two benches ran from ngspice's transient
+       fallback.
+     - reliability for the user
+     - The trim's cascode gates float while a supply is stepped from zero, so each gets a long-channel
+       bleeder to VCP. PSP devices of several hundred fingers stall gmin stepping, so the mirror is written as
+       parallel devices of at most 38 fingers, and so is its merged extraction.
+     - The whole run, with no transient-fallback note (``doc/failures/channel-operating-point.md``).
+   * - DR-20
+     - Start-up was judged on the core current alone, and VCP settled in 3.3 us at slow hot.
+     - makes a row untrue
+     - ``start_us`` is the time after which every bias line (VCM, VG, VBN, VCN, VCP, DUMP, IBHG, IBLG), the core
+       current and each output's common mode and pedestal stay within 2 mV (1% for the core) of the reference
+       channel. The VCP divider runs at four times the current, and the VCM and VBN filters are faster.
+     - ``startup`` bench, every corner, printing the line that settles last.
+   * - DR-21
+     - At 50 pC the HG input rises, the HG mirror cascodes leave saturation and lift VCP, and HG recovers late.
+     - eats the linearity margin, user-visible
+     - Not fixed yet. An input clamp needs a trigger that the LG full-scale pulse does not trip, because at slow
+       hot the HG input has only about 70 mV above VCM before the mirror cascodes leave saturation.
+     - ``linearity`` bench prints ``vcp_excursion_mv`` and ``hg_recovery_ns``; the case is listed in
+       ``signoff/pending``.
+   * - DR-22
+     - CM loop gain 13 to 17 dB, so the HG output common mode rose 40 mV at full scale.
+     - user-visible
+     - With the CMFB on the inputs the output common mode follows the signal by design (OUTP at VCM, OUTN
+       carrying the swing), and the loop now holds the inputs. Its gain is 20 to 22 dB at 10 Hz and 12 to
+       16 dB at 5 MHz.
+     - ``stability`` bench prints the CM loop gain at 10 Hz and 5 MHz for both shapers.
 
-DR-1 to DR-10 come from the first review of the plan and DR-11 from a second one. Each was entered here after the
+DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one and DR-12 to DR-22 from the review of the first build. Each was entered here after the
 shortest run that shows it, where its part exists.

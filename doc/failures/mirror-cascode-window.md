@@ -33,3 +33,20 @@ Halving the standing current narrows every window by about 25 mV, because the di
 falls with the current while the finger Vsd needed at the peak does not. A denser diode cascode
 (one cascode for two diode fingers) made it worse at every corner (0.7% at best). The row stays
 pending on a VCP that follows these windows.
+
+**With 2u/1u fingers at 100 uA.** The same forced-VCP sweep (mirror, trim at mid code and bias, HG and LG at
+0.54 VDD, schematic) gives these windows for 0.2% of compression, in steps of 40 mV:
+
+| Corner | VDD - VCP that holds 0.2% (V) | best (V, %) | VDD - VCP from the bias (V) | compression there (%) |
+|---|---|---|---|---|
+| typ_1p20V_27C | 0.62 to 0.74 | 0.70, 0.09 | 0.762 | 0.31 |
+| slow_1p14V_85C | about 0.72 to 0.75 | 0.74, 0.18 | 0.732 | 0.17 |
+| slow_1p14V_m20C | 0.74 to 0.90 | 0.82, 0.04 | 0.769 | 0.13 |
+| fast_1p26V_m20C | 0.66 to 0.70 | 0.70, 0.17 | 0.783 | 1.03 |
+
+The bias makes VDD - VCP as 0.63 Vsg + 0.37 VDD, and its VDD share lifts fast cold (1.26 V) out of its window.
+A fit to the four windows asks for about 0.9 Vsg + 0.1 VDD + 0.12 V with Vsg of a 4u/0.5u PMOS at 10 uA. A Vsg
+multiplier (a PMOS with rsil from source to gate and gate to drain, under a divider) was tried in a scratch copy:
+at its best it read 0.06, 0.27, 0.22 and 0.44% (typical, slow hot, slow cold, fast cold), because its own current,
+and with it its Vsg, follows VDD through the divider. It was not kept. A multiplier fed from a fixed current, so
+that its Vsg follows only process and temperature, is the next attempt. The row stays pending.

@@ -1,0 +1,42 @@
+# Crossed corners
+
+The locked corners put process, supply and temperature together in the usual way (slow parts at low supply,
+fast parts cold at high supply). We also ran each block's shortest bench once at the crossings that the
+specification's ranges allow, outside CI, from a scratch configuration that holds the project's benches and rows
+with these four corners instead of the locked ones:
+
+| Corner | MOS | VDD (V) | Temperature (C) | rsil and cap_cmim |
+|---|---|---|---|---|
+| slow_1p26V_m20C | ss | 1.26 | -20 | wcs |
+| fast_1p14V_85C | ff | 1.14 | 85 | bcs |
+| slowmos_fastrc_1p14V_85C | ss | 1.14 | 85 | bcs |
+| fastmos_slowrc_1p26V_m20C | ff | 1.26 | -20 | wcs |
+
+Every figure below is `signoff sim` on the schematic of every cell, with the circuits of the commit that drew the
+mirror (the trim's bleeders, the 100 uA standing current and the shaper with its CMFB on the inputs). A row that
+is judged at typical alone (full scale at typical) is shown for reference only.
+
+| Block and bench | Figure | slow_1p26V_m20C | fast_1p14V_85C | slowmos_fastrc | fastmos_slowrc | Row |
+|---|---|---|---|---|---|---|
+| bias, `startup` | start_us (us) | 1.57 | 1.58 | 1.59 | 1.52 | at most 2, met |
+| bias, `power` | total_mw (mW) | 3.40 | 4.39 | 3.93 | 3.83 | at most 6.5, met |
+| trim, `trim_span` | code 0, code 63 (%) | -5.27, 5.10 | -5.28, 5.13 | -5.27, 5.11 | -5.27, 5.12 | met |
+| trim, `trim_step` | step_pct (%) | 0.161 | 0.140 | 0.151 | 0.136 | 0.12 to 0.21, met |
+| mirror, `mirror_sweep` | compression_pct (%) | 0.03 | 1.45 | 0.19 | 0.91 | at most 0.2, **missed** at two |
+| replica and mirror, `conductance` | HG, LG (uS) | 0.35, 0.06 | 0.64, 1.01 | 0.58, 0.23 | 0.34, 0.09 | at most 0.5, **missed** at two |
+| shaper, `stability` | worst differential, CM margin (deg) | 75.8, 67.0 | 76.5, 62.1 | 76.7, 67.4 | 75.2, 66.4 | 60 and 55, met |
+| shaper, `input_cap` | ratio shift, HG and LG (%) | 0.22, 0.12 | 0.34, 0.13 | 0.23, 0.03 | 0.21, 0.09 | at most 0.5, met |
+| channel, `channel` | HG, LG full scale (V) | 0.280, 0.285 | 0.306, 0.311 | 0.309, 0.321 | 0.273, 0.280 | at least 0.25, met |
+| conveyor and mirror, `linearity` | lg_inl_pct_fs (%) | 0.45 | 1.17 | 0.59 | 0.97 | at most 1, **missed** at one |
+
+Three rows are missed at the crossings, all where fast MOS meet a high temperature or slow passives:
+
+- The mirror's compression at fast_1p14V_85C (1.45%) and fastmos_slowrc (0.91%) is the VCP window that the locked
+  fast cold corner already misses (1.03%). The bias block sets VDD - VCP with a share of VDD, which is wrong for
+  fast parts (`doc/failures/mirror-cascode-window.md`).
+- The LG linearity at fast_1p14V_85C (1.17%) follows from the same compression at the 50 pC peak.
+- The conductance on the LG input at fast_1p14V_85C (1.01 uS) and on the HG input at slowmos_fastrc (0.58 uS) comes
+  from hot leakage and the replica cascodes' output conductance in fast, hot silicon. It was not analysed further.
+
+None of these was mended here. They are listed in `signoff/pending` under `crossed_corners`, and the locked corners
+stay as they are.
