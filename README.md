@@ -1,24 +1,27 @@
 # Split-gain PMT front end, IHP SG13G2
 
 One channel of a photomultiplier calorimeter readout. A single common-gate current conveyor takes the whole anode
-current, and one cascoded PMOS mirror copies it to a high-gain (HG) shaper at 1/2 and a low-gain (LG) shaper at 1/16.
+current on top of a 100 uA standing bias, and one cascoded PMOS mirror copies it to a high-gain (HG) shaper at 1/2
+and a low-gain (LG) shaper at 1/16. Each shaper holds its own inputs at VCM, so no input-node capacitance takes
+charge from the pulse.
 Both copies hang off one gate node, so the gain ratio of 8.00 is set by finger counts in one array instead of by an
 input impedance that moves with charge. A 6-bit trim on the LG copy takes out the mismatch, and the code chosen at
 typical conditions is held at every corner. The channel runs from 1.2 V on sg13_lv devices, rsil and cap_cmim only,
 and carries no clocked logic: the trim code is six static pins.
 
 ```
-             VDD                                      B5..B0 (pins)
-              |                                            |
- PMT --IN--[conveyor]--DRAIN--[mirror: diode 760 | HG 380 | LG 45]--[trim: 5 fingers, 64-way split]
- 10 pF       NMOS CG,             low-voltage cascodes at VCP          |                |
-             200 uA sink               |HG                             |LG              |DUMP
-                                       |                               |<---------------+ (LG or dump)
-                     [replica: 100 uA and 12.5 uA cascoded sinks]------+
-                                       v                               v
+             VDD                                           B5..B0 (pins)
+              |                                                 |
+ PMT --IN--[conveyor]--DRAIN--[mirror: diode 760 | HG 380 | LG 45 | feed 5]--FEED--[trim: 64-way cascode split]
+ 10 pF       NMOS CG,               low-voltage cascodes at VCP       |                    |          |DUMP
+             100 uA sink                 |HG                          |LG <----------------+          v
+                                         |                            |                          (bias)
+                   [replica: 50 uA and 6.25 uA cascoded sinks]--------+
+                                         v                            v
                           [shaper HG: 5k || 5p, FD folded      [shaper LG, identical]
-                           cascode, CMFB] -> OUTHG_P/N            -> OUTLG_P/N    (1.6 pF ADC each side)
- [bias: beta multiplier with start-up] -> 10 uA shaper references, VCM, VG, VBN, VCN, VCP, DUMP
+                           cascode, CMFB on the inputs]         -> OUTLG_P/N   (1.6 pF ADC each side)
+                           -> OUTHG_P/N
+ [bias: beta multiplier with start-up] -> shaper references, VCM (0.54 VDD), VG, VBN, VCN, VCP, DUMP
 ```
 
 ## Results

@@ -12,16 +12,17 @@ with these four corners instead of the locked ones:
 | slowmos_fastrc_1p14V_85C | ss | 1.14 | 85 | bcs |
 | fastmos_slowrc_1p26V_m20C | ff | 1.26 | -20 | wcs |
 
-Every figure below is `signoff sim` on the schematic of every cell, with the circuits of the commit that drew the
-mirror (the trim's bleeders, the 100 uA standing current and the shaper with its CMFB on the inputs). A row that
+Every figure below is `signoff sim` on the schematic of every cell (the configuration has no layout keys). The
+power, trim and mirror benches ran on the circuits of the commit that added this page, the others on those of the
+commit that first drew the mirror, whose circuits differ only in the layout script and the merge. A row that
 is judged at typical alone (full scale at typical) is shown for reference only.
 
 | Block and bench | Figure | slow_1p26V_m20C | fast_1p14V_85C | slowmos_fastrc | fastmos_slowrc | Row |
 |---|---|---|---|---|---|---|
 | bias, `startup` | start_us (us) | 1.57 | 1.58 | 1.59 | 1.52 | at most 2, met |
-| bias, `power` | total_mw (mW) | 3.40 | 4.39 | 3.93 | 3.83 | at most 6.5, met |
+| bias, `power` | total_mw (mW) | 3.39 | 4.39 | 3.93 | 3.83 | at most 6.5, met |
 | trim, `trim_span` | code 0, code 63 (%) | -5.27, 5.10 | -5.28, 5.13 | -5.27, 5.11 | -5.27, 5.12 | met |
-| trim, `trim_step` | step_pct (%) | 0.161 | 0.140 | 0.151 | 0.136 | 0.12 to 0.21, met |
+| trim, `trim_step` | step_pct (%) | 0.165 | 0.144 | 0.161 | 0.139 | 0.12 to 0.21, met |
 | mirror, `mirror_sweep` | compression_pct (%) | 0.03 | 1.45 | 0.19 | 0.91 | at most 0.2, **missed** at two |
 | replica and mirror, `conductance` | HG, LG (uS) | 0.35, 0.06 | 0.64, 1.01 | 0.58, 0.23 | 0.34, 0.09 | at most 0.5, **missed** at two |
 | shaper, `stability` | worst differential, CM margin (deg) | 75.8, 67.0 | 76.5, 62.1 | 76.7, 67.4 | 75.2, 66.4 | 60 and 55, met |
