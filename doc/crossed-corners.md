@@ -12,9 +12,8 @@ with these four corners instead of the locked ones:
 | slowmos_fastrc_1p14V_85C | ss | 1.14 | 85 | bcs |
 | fastmos_slowrc_1p26V_m20C | ff | 1.26 | -20 | wcs |
 
-Every figure below is `signoff sim` on the schematic of every cell (the configuration has no layout keys). The
-power, trim and mirror benches ran on the circuits of the commit that added this page, the others on those of the
-commit that first drew the mirror, whose circuits differ only in the layout script and the merge. A row that
+Every figure below is `signoff sim` on the schematic of every cell (the configuration has no layout keys), with
+the circuits and benches as committed beside this page. A row that
 is judged at typical alone (full scale at typical) is shown for reference only.
 
 | Block and bench | Figure | slow_1p26V_m20C | fast_1p14V_85C | slowmos_fastrc | fastmos_slowrc | Row |
