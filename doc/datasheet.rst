@@ -5,18 +5,26 @@ The channel reads a photomultiplier anode and delivers each pulse on two differe
 charges up to 6.25 pC and a low-gain one for charges up to 50 pC. Both see the same anode current through one
 common-gate conveyor and one PMOS mirror, so the ratio of their gains is set by finger counts (380 against 47.5 of
 760) and held to 8.00 by a 6-bit trim. Every figure below says which run made it and whether it comes from the
-schematic, the model or an extracted layout. Today every figure is from the schematic: the model and the layout are
-not built yet.
+schematic, the model or an extracted layout. The conveyor, the mirror and the replica are drawn, and every bench
+simulates them from their extraction. The trim, the shapers and the bias are simulated from their schematics, and
+the model is not built yet.
 
 Operation
 ---------
 
 The PMT pulls a triangular current out of ``IN`` (4 ns rise, 36 ns fall, 20 ns times the peak current is the charge).
-The conveyor's common-gate NMOS passes it, on top of a 200 uA standing bias, into the mirror diode. The mirror copies
-the total to HG at 1/2 and to LG at (45 + 5 code/64)/760, and the replica sinks take the standing share (100 uA and
-12.5 uA) off each shaper input, so each shaper sees the pulse alone. Each shaper is a fully differential transimpedance
+The conveyor's common-gate NMOS passes it, on top of a 100 uA standing bias, into the mirror diode. The mirror copies
+the total to HG at 1/2 and to LG at (45 + 5 code/64)/760, and the replica sinks take the standing share (50 uA and
+6.25 uA) off each shaper input, so each shaper sees the pulse alone. Each shaper is a fully differential transimpedance
 stage with 5 kOhm and 5 pF in each feedback path, so the differential output is the input current through a 25 ns
-time constant. It peaks about 30 ns after the pulse starts.
+time constant. It peaks about 35 ns after the pulse starts.
+
+The signal enters each shaper on one input only, so its common-mode part must leave through the feedback and either
+the inputs or the outputs have to move with it. We hold the inputs: the CMFB senses INP and INN against VCM
+(0.54 VDD), so no capacitance on an input node takes charge from the pulse. OUTP therefore rests at VCM and stays
+there, and OUTN carries the whole differential swing below it. The ADC sees an output common mode that falls from
+VCM at rest by half the differential output, so it must accept a common mode from VCM - 0.17 V to VCM (0.45 to
+0.62 V at 1.14 V, 0.51 to 0.68 V at 1.26 V).
 
 The trim step is 5/64 of a finger over 47.5, or 0.164% of the LG gain. Code 32 is the nominal ratio, and codes 0 and
 63 reach -5.26% and +5.10%. The production procedure injects 0.5 pC and 4 pC at codes 16 and 48, solves for the code
@@ -37,7 +45,8 @@ Pins
      - PMT anode; rests near 0.35 V at typical
    * - ``OUTHG_P``, ``OUTHG_N``
      - output
-     - HG differential output, common mode 0.5 V, for a 1.6 pF ADC input on each side
+     - HG differential output for a 1.6 pF ADC input on each side; OUTP rests at VCM (0.54 VDD) and OUTN falls
+       below it by the differential output
    * - ``OUTLG_P``, ``OUTLG_N``
      - output
      - LG differential output, as HG

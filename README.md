@@ -82,13 +82,17 @@ five transients in all.
 |---|---|
 | `circuits/` | one block a file: `conveyor`, `mirror`, `trim`, `replica`, `shaper_amp`, `bias`, and the parents `shaper` (feedback around the amplifier) and `channel` |
 | `benches/` | plain ngspice decks, one per analysis, printing `name = number` |
+| `layout/` | `core.py`, the klayout.db script that draws the conveyor, the replica and the mirror into `build/layout/`; `merge.py`, which merges the parallel fingers of Magic's mirror netlist into `build/merged/`; `magic.toml`, the configuration that makes that netlist; `wirecap.py`, the wire capacitance per net |
 | `python/frontend/` | measurements, the production trim procedure, the trim bench command and the bench post-processing |
-| `signoff/` | `frontend.limits.toml` (the specification's rows, an exact copy of the locked file), `frontend.toml` (cells, benches, the project's own rows, faults) and `pending` |
+| `signoff/` | `frontend.limits.toml` (the specification's rows, an exact copy of the locked file), `frontend.toml` (cells, benches, the project's own rows, faults), one configuration of kind analog for each drawn cell, and `pending` |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | `datasheet.rst`, `design_review.rst` and one note per design failure in `doc/failures/` |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `layout.md`, `crossed-corners.md`, `noise-sweep.md`, `shaper-input-common-mode.md` and one note per design failure in `doc/failures/` |
+
+![The drawn mirror: 13 rows of 19 five-finger units with their cascodes, the LG dummy rows above and below](doc/plots/mirror_array.png)
 
 ## Open items
 
-Everything in `signoff/pending` is measured and printed at every run but not met yet, or not built yet. The Python
-model, the model bench, the drawn layout of the conveyor, mirror, replica and trim, and the second circuit fault and
-the layout fault are not built yet.
+Everything in `signoff/pending` is measured and printed at every run but not met yet, or not built yet. The trim is
+not drawn, and the Python model, the model bench and the circuit fault that moves a figure of the model are not
+built yet. The HG overload case of the design review (DR-21) has no fix yet, and three rows miss at crossings of the
+corners that the locked corners do not hold (`doc/crossed-corners.md`).

@@ -35,7 +35,7 @@ to 9.72 um, as the PCell does.
 
 ## Conveyor
 
-The bias sink (10 fingers of 10u/1u) is placed at the bottom and the common-gate device (20 fingers of 5.5u/0.13u)
+The bias sink (16 fingers of 6.25u/1u) is placed at the bottom and the common-gate device (20 fingers of 5.5u/0.13u)
 above it. IN runs on a Metal2 spine from the sink's drain strap to the common-gate source bar. The degeneration stands
 to the right of the devices, fed from the sink's source bar, and its far end drops to the tie row. Ties run along the
 bottom and the left side.
@@ -50,9 +50,8 @@ bottom and the left side.
 
 ## Replica
 
-The sinks are in the bottom row, all 1 um long: the HG sink as a pair and a triple of 10u fingers (the conveyor
-sink's own finger) with the single 6.25u LG finger between them, so the two sinks see the same gradients as far as a
-5 to 1 split allows. The HG sources are joined on a bar below the LG source, and LGS leaves the row on Metal2 under it.
+The sinks are in the bottom row, all of the conveyor sink's own 6.25u/1u finger: the HG sink as two groups of four
+fingers with the single LG finger between them, so the two sinks share a centroid. The HG sources are joined on a bar below the LG source, and LGS leaves the row on Metal2 under it.
 The cascodes are in the row above (HG 10 fingers of 10u/2u, LG one 12.5u/2u finger, then the off dummy of 9 fingers of
 9.72u/2u), with the dummy's drains on the LG strap. HGC rises straight from the sink strap to the HG cascode's source
 bar, and LGC crosses to the LG cascode on Metal1 in the channel between the rows. The devices sit in a closed tie
@@ -66,11 +65,9 @@ ring, and both degeneration resistors stand outside it on the right, reached by 
 | VCN | Metal1 | gate bar over the HG cascode, joined to the LG cascode's |
 | VSS | Metal1 | left side of the tie ring |
 
-The schematic's LG sink is not a unit of the array (6.25u against 10u fingers), and in this kit that alone costs a
-few percent of current. The replica_sink bench shows it: at slow_1p14V_m20C the LG sink runs 11.2% under 6.25 uA from
-the layout and 10.3% from the schematic, while HG runs 5.1% and 4.3% under 50 uA. An LG sink made of the same units as
-HG, such as eight `w=50u l=1u ng=5` devices in series, gave 6.08 uA against 48.57 uA for HG at typical in a schematic
-run (a ratio of 7.98), and it could be interdigitated finger for finger.
+Every sink of the conveyor, the replica and the VBN reference in the bias is built from one finger, 6.25u/1u at
+6.25 uA, because in this kit a narrow finger carries less current per um than a wide one. When the replica's single
+6.25u LG finger stood against 10u fingers everywhere else, it ran up to 11% under 6.25 uA at the cold corners.
 
 ## Mirror
 
@@ -182,8 +179,8 @@ is harmless.
 ## Sign-off
 
 Each cell has its own configuration of kind analog, `signoff/conveyor.toml` and `signoff/replica.toml`, with the four
-corners of the front end and one row on the block alone. Each bench derives VBN from one sink unit (10u/1u on 10 kOhm)
-at 10 uA, and VG or VCN from a copy of the bias block's own reference device, each fed by an ideal 10 uA.
+corners of the front end and one row on the block alone. Each bench derives VBN from two sink fingers (12.5u/1u on 8 kOhm)
+at 12.5 uA, as the bias does, and VG or VCN from a copy of the bias block's own reference device, each fed by an ideal 10 uA.
 
 | Row | Limit | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
 |---|---|---|---|---|---|

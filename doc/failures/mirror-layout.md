@@ -83,3 +83,12 @@ are not layouts):
 
 So the rest of the shift follows the capacitance of the diode node (2.0 fF a finger) rather than the balance of lgs
 and hgs or the coupling to DRAIN, and it is still open. The full trim bench with mismatch samples was not run.
+
+## Ratio flatness on the redrawn wiring
+
+The clean-clone run of the redrawn mirror (the whole `signoff run signoff/frontend.toml`) read a ratio flatness of
+0.412% at typ_1p20V_27C against the specification's 0.3%, where the first drawing had read 0.051% (flatness bench, drawn
+conveyor, replica and mirror, the rest schematic). The same run met the trimmed ratio at every corner (worst 0.38% at
+slow_1p14V_m20C) and the LG linearity (worst 0.60%). So the redrawn wiring trades the large-signal corner shift for a
+small-signal one. Which of the changed couplings does it (the shorter LGS and LG branches, the VDD shield between
+DRAIN and HG, or the drain straps) was not analysed. The row is pending.
