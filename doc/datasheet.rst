@@ -74,6 +74,20 @@ The table below holds every row of the specification and of the project's own co
 
 The plots come from the logs of the same run, by ``make plots``.
 
+Drawn core
+----------
+
+The conveyor, the replica and the mirror are drawn by ``layout/core.py`` from the kit's PCells and signed off each
+in its own configuration (zero DRC errors, an LVS match and one row on the block, ``signoff/conveyor.toml``,
+``signoff/replica.toml`` and ``signoff/mirror.toml``). The mirror is one point-symmetric common-centroid array of
+five-finger units (152 diode, 76 HG, 9 LG and the trim's feed unit at the centre), each with its cascodes above it,
+dummies at both ends of every row and the LG input dummies in rows of their own. Magic extracts 3060 devices from it,
+and ``layout/merge.py`` merges the parallel fingers into 78 devices with every junction and wire capacitance kept, so
+that the channel benches run at the schematic's cost. The trim is not drawn yet. ``doc/layout.md`` describes the
+cells.
+
+.. image:: plots/mirror_array.png
+
 Design-review runs
 ------------------
 

@@ -1,4 +1,4 @@
-"""Per-corner results table for the datasheet from a run's values.csv: python -m frontend.tables VALUES RUN OUT."""
+"""Per-corner results table for the datasheet from a run's values.csv: python -m frontend.tables VALUES RUN OUT [NETLISTS]."""
 
 import csv
 import sys
@@ -15,7 +15,7 @@ def cell(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def table(values_csv, run):
+def table(values_csv, run, described=None):
     found, units, netlists = defaultdict(lambda: defaultdict(list)), {}, set()
     with open(values_csv) as stream:
         for record in csv.DictReader(stream):
@@ -28,10 +28,11 @@ def table(values_csv, run):
     lines += [f"     - {corner}" for corner in CORNERS]
     for row, by_corner in found.items():
         lines += [f"   * - {row}", f"     - {units[row]}"] + [f"     - {cell(by_corner.get(corner, []))}" for corner in CORNERS]
-    lines += ["", f"Every value is from the {' and '.join(sorted(netlists))} netlists. A range is the spread over mismatch samples or over the",
+    source = described or f"the {' and '.join(sorted(netlists))} netlists"
+    lines += ["", f"Every value is from {source}. A range is the spread over mismatch samples or over the",
               "figures a bench prints for a row (HG then LG, or both shapers)."]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    Path(sys.argv[3]).write_text(table(sys.argv[1], sys.argv[2]))
+    Path(sys.argv[3]).write_text(table(sys.argv[1], sys.argv[2], sys.argv[4] if len(sys.argv) > 4 else None))

@@ -26,38 +26,48 @@ and carries no clocked logic: the trim code is six static pins.
 
 ## Results
 
-Every figure below is from the schematic, in the `.ci/run` of commit 45dfd7c (the whole
-`signoff run signoff/frontend.toml`, which ended in SIGNOFF OPEN). `doc/results.rst` holds each corner of that run. No
-figure comes from the model or from an extracted layout yet, because neither is built. Worst means the worst corner or
-sample of the row.
+Every figure below is from the `.ci/run` of commit 9bbcba1 on a clean clone (the whole `signoff run` of every
+configuration, which ended in SIGNOFF OPEN for `frontend` and SIGNOFF PASS for `conveyor`, `mirror` and `replica`).
+The conveyor, the replica and the mirror are simulated from their extraction (the mirror from its merged netlist),
+and the trim, the shapers and the bias from their schematics. `doc/results.rst` holds each corner of that run. No
+figure comes from the model, which is not built yet. Worst means the worst corner or sample of the row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| HG full scale at 6.25 pC and LG at 50 pC, typical | 0.28 to 0.44 V | 0.283 V (HG) | typ_1p20V_27C | met |
-| the same, every corner | 0.25 to 0.48 V | 0.256 V (HG) | fast_1p26V_m20C | met |
-| ratio after trim, 10 samples a corner | within 0.5% | -0.578% | slow_1p14V_85C, sample 9 | pending, 1 of 40 outside |
-| ratio before trim (stretch, reported) | none | -0.12 to +1.45% | all | printed |
-| ratio flatness, 0.2 to 5 pC | 0.3% | 0.191% | typ_1p20V_27C | met |
-| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.68% | fast_1p26V_m20C | met |
-| HG noise, estimated from .noise | 3 fC | 3.62 fC | slow_1p14V_85C | pending |
-| HG noise, stretch | 1.5 fC | 3.62 fC | slow_1p14V_85C | printed |
-| differential phase margin, both shapers in place | 60 deg | 71.9 deg | fast_1p26V_m20C | met |
-| common-mode phase margin, both shapers in place | 55 deg | 76.3 deg | fast_1p26V_m20C | met |
-| bias start-up from a 1 us supply ramp | 2 us | 0.94 us | typ_1p20V_27C | met |
-| power at rest | 6.5 mW | 3.89 mW | typ_1p20V_27C | met |
+| HG full scale at 6.25 pC and LG at 50 pC, typical | 0.28 to 0.44 V | 0.287 V (HG) | typ_1p20V_27C | met |
+| the same, every corner | 0.25 to 0.48 V | 0.262 V (HG) | fast_1p26V_m20C | met |
+| ratio after trim, 10 samples a corner | within 0.5% | +0.380% | slow_1p14V_m20C | met |
+| ratio before trim (stretch, reported) | none | -0.53 to +1.01% | all | printed |
+| ratio flatness, 0.2 to 5 pC | 0.3% | 0.412% | typ_1p20V_27C | pending |
+| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.60% | fast_1p26V_m20C | met |
+| HG noise, estimated from .noise | 3 fC | 3.33 fC | slow_1p14V_85C | pending |
+| HG noise, stretch | 1.5 fC | 3.33 fC | slow_1p14V_85C | printed |
+| differential phase margin, both shapers in place | 60 deg | 74.5 deg | fast_1p26V_m20C | met |
+| common-mode phase margin, both shapers in place | 55 deg | 63.4 deg | fast_1p26V_m20C | met |
+| bias start-up from a 1 us supply ramp, every bias line and both outputs | 2 us | 1.93 us | slow_1p14V_85C | met |
+| power at rest | 6.5 mW | 3.82 mW | typ_1p20V_27C | met |
 | model against transistors, LG peak | 2% | none | | pending, model not built |
+
+On the schematic of every cell the same benches gave a ratio flatness of 0.051% (with the first drawing of the
+mirror, `doc/failures/mirror-layout.md`), an HG noise of 2.91 fC and a trimmed ratio of -0.18 to +0.34%
+(`signoff sim` runs of this session).
 
 The project's own rows keep the design-review cases (see `doc/design_review.rst`).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| trim span, code 0 and code 63 against 32 | beyond -5% and +5% | -5.27% and +5.09% | fast cold, slow cold | met |
-| code 31 to 32 step at the peak of 4 pC | 0.12 to 0.21% | 0.154 to 0.193% | all | met |
-| 0.2 pC ratio at ten times tighter tolerance | 0.03% | 0.0004% | typ_1p20V_27C | met |
-| mirror compression, 0.2 to 2.75 mA | 0.2% | 0.46% | fast_1p26V_m20C | pending |
-| conductance on a shaper input | 0.5 uS | 1.62 uS (HG) | fast_1p26V_m20C | pending |
+| trim span, code 0 and code 63 against 32 | beyond -5% and +5% | -5.27% and +5.10% | all | met |
+| code 31 to 32 step at the peak of 4 pC | 0.12 to 0.21% | 0.141 to 0.169% | all | met |
+| 0.2 pC ratio at ten times tighter tolerance | 0.03% | 0.0008% | typ_1p20V_27C | met |
+| 1 pF on either shaper input, untrimmed ratio shift | 0.5% | 0.515% | slow_1p14V_85C | pending |
+| mirror compression, rest to the 50 pC peak | 0.2% | 1.03% | fast_1p26V_m20C | pending |
+| conductance on a shaper input | 0.5 uS | 0.472 uS (HG) | fast_1p26V_m20C | met |
+| drawn conveyor, sink current against 100 uA | within 5% | see `doc/layout.md` | all | met |
+| drawn replica, sink currents against 50 and 6.25 uA | within 10% | see `doc/layout.md` | all | met |
+| drawn mirror, HG over LG gain drift, rest to peak | within 0.1% | see `doc/layout.md` | all | met |
 
-The plots in `doc/plots/` are made by `make plots` (`python/frontend/plots.py`) from the logs of that run.
+The plots in `doc/plots/` are made by `make plots` (`python/frontend/plots.py`) from the logs of that run, and the
+mirror's picture by `make layout-picture`.
 
 ## Using it
 
@@ -67,14 +77,16 @@ ends in SIGNOFF OPEN, which is not a sign-off: every item that fails stands in `
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the channel and power benches at the typical corner and prints their results table |
-| `make test` | installs the Python packages, runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make typical` | installs the Python packages, draws the layout, runs the channel and power benches at the typical corner and prints their results table |
+| `make test` | installs the Python packages, runs the Python tests, draws the layout, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
-That `.ci/run` took 12.5 minutes of wall time on 8 cores (96 minutes of processor time), nearly all of it in
-`signoff run`. The trim bench is the longest: each of its 40 runs took 116 to 136 s, in three ngspice processes of
-five transients in all.
+The `.ci/run` of commit 9bbcba1 took 21.6 minutes of wall time on 8 cores (137 minutes of processor time), on a
+clean clone with an empty HOME, nearly all of it in `signoff run signoff/frontend.toml` (its rows took 18 minutes).
+The trim bench is the longest: each of its 40 runs takes two or three ngspice processes and printed `trim_seconds`
+of up to about 3 minutes with eight runs in parallel. A machine twice as slow would take over 40 minutes, beyond the
+30 minutes that CI aims at, so the CI time is still open.
 
 ## Layout of the repository
 
