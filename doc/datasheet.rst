@@ -61,8 +61,10 @@ Results
 -------
 
 The table below holds every row of the specification and of the project's own configuration, per corner, from the
-``.ci/run`` of commit 45dfd7c (the whole ``signoff run signoff/frontend.toml``) on the schematic. The rows that are not met are listed in
-``signoff/pending`` with their reasons.
+``.ci/run`` of commit 9bbcba1 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica and the
+mirror simulated from their extraction and the rest from the schematic. The rows that are not met are listed in
+``signoff/pending`` with their reasons. The ratio flatness misses on the drawn core (0.412%) and is met on the
+schematic and on the first drawing of the mirror (0.051%), so it is the mirror's wiring that is still to be mended.
 
 .. include:: results.rst
 
@@ -92,7 +94,7 @@ Design-review runs
 ------------------
 
 Each design-review case has a run that prints what it needs, beside the rows. These figures are from the same
-``.ci/run``, on the schematic.
+``.ci/run``, with the drawn conveyor, replica and mirror.
 
 .. list-table::
    :header-rows: 1
@@ -105,55 +107,76 @@ Each design-review case has a run that prints what it needs, beside the rows. Th
      - fast_1p26V_m20C
    * - least IN at the 50 pC peak (V)
      - ``linearity``
-     - 0.195
-     - 0.206
-     - 0.116
-     - 0.194
+     - 0.198
+     - 0.208
+     - 0.117
+     - 0.197
    * - least DRAIN at the 50 pC peak (V)
      - ``linearity``
-     - 0.643
-     - 0.516
-     - 0.493
-     - 0.757
+     - 0.659
+     - 0.554
+     - 0.524
+     - 0.763
    * - least Vds of the conveyor sink (V)
      - ``linearity``
-     - 0.104
-     - 0.105
+     - 0.106
+     - 0.107
      - 0.053
-     - 0.108
+     - 0.111
    * - least Vsd of the LG finger (V)
      - ``linearity``
-     - 0.100
-     - 0.078
-     - 0.063
-     - 0.146
+     - 0.138
+     - 0.107
+     - 0.087
+     - 0.195
    * - least Vsd of the LG cascode (V)
      - ``linearity``
-     - 0.258
-     - 0.225
-     - 0.225
-     - 0.296
+     - 0.138
+     - 0.132
+     - 0.141
+     - 0.144
    * - HG peak at 50 pC, saturated (V)
      - ``linearity``
-     - 0.766
-     - 0.688
-     - 0.618
-     - 0.852
+     - 0.710
+     - 0.681
+     - 0.661
+     - 0.730
+   * - VCP excursion during the 50 pC pulse (mV)
+     - ``linearity``
+     - 165
+     - 161
+     - 167
+     - 150
+   * - HG back within 1% of full scale after 50 pC (ns)
+     - ``linearity``
+     - 197
+     - 203
+     - 154
+     - 168
    * - HG and LG input capacitance at 1 MHz (pF)
      - ``conductance``
-     - 1.14, 1.18
-     - 1.12, 1.21
-     - 1.02, 1.20
-     - 1.20, 1.15
+     - 1.90, 1.62
+     - 1.94, 1.66
+     - 1.84, 1.64
+     - 1.89, 1.60
+   * - CM loop gain at 10 Hz and at 5 MHz, HG shaper (dB)
+     - ``stability``
+     - 21.4, 14.4
+     - 20.4, 12.2
+     - 21.1, 14.4
+     - 22.2, 16.1
 
-At slow cold the conveyor sink is left with 53 mV at the 50 pC peak and the LG fingers with 63 mV, so both leave
-saturation for a few nanoseconds. The LG linearity row still holds there (0.37% of full scale), but this is where the
-headroom of the plan is thinnest.
+At slow cold the conveyor sink is left with 53 mV at the 50 pC peak and the LG fingers with 87 mV, so both leave
+saturation for a few nanoseconds. The LG linearity row still holds there (0.27% of full scale), but this is where the
+headroom of the plan is thinnest. After an HG overload (50 pC) VCP moves by up to 167 mV and HG needs up to 203 ns
+to come back within 1% of its full scale, which the blocks that follow must allow for. No clamp limits the HG input
+yet (design-review case DR-21).
 
-The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot. The largest sources, referred to the
-input, are the HG mirror copy (1.76 fC), the mirror diode (1.21 fC), the induced gate noise of the HG copy (1.07 fC)
-and of the diode (0.74 fC), the HG replica's degeneration resistor (0.83 fC) and each feedback resistor (0.62 fC).
-The plan's budget left out the induced gate noise of the large mirror devices.
+The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot and gives 3.33 fC on the drawn core
+in the same run. Its largest single sources, referred to the input, are the HG shaper's CM sense load ``xmpa``
+(0.98 fC), its CM error output ``xmpc`` (0.70 fC) and each feedback resistor (0.63 fC). The drawn mirror adds about
+1 pF to the HG input and none to HGN, so more of the CM feedback's noise turns into signal than on the schematic,
+which gives 2.91 fC (``doc/noise-sweep.md``). The mirror's own noise is spread over its 78 merged devices there.
 
 The trim bench chooses the code at typical with the run's own mismatch draw, by a typical header made from the
 corner's header with its seed line kept. ``tests/test_seed.py`` checks that this keeps the draw: it runs ngspice on
@@ -165,4 +188,4 @@ between the two transients).
 
 The trim bench prints, for each sample, the code chosen at typical, the untrimmed and trimmed error at typical and
 the same at the corner (``command.log`` of each run). Every drain junction carries capacitance in the operating
-point (``conductance`` bench, 236 fF on the HG mirror cascode at typical).
+point (``conductance`` bench, checked on a trim unit now that the mirror and the replica come from their extraction).

@@ -184,15 +184,14 @@ at 12.5 uA, as the bias does, and VG or VCN from a copy of the bias block's own 
 
 | Row | Limit | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
 |---|---|---|---|---|---|
-| conveyor_sink_current (%, against 100 uA) | -5 to 5 | -1.25 | 0.08 | -3.12 | -2.62 |
-| replica_sink_currents, HG (%, against 50 uA) | -12 to 5 | -3.74 | -2.38 | -5.11 | -5.09 |
-| replica_sink_currents, LG (%, against 6.25 uA) | -12 to 5 | -8.34 | -4.37 | -11.18 | -11.35 |
+| conveyor_sink_current (%, against 100 uA) | -5 to 5 | -1.35 | 0.02 | -3.24 | -2.76 |
+| replica_sink_currents, HG (%, against 50 uA) | -10 to 10 | -3.87 | -2.47 | -5.25 | -5.26 |
+| replica_sink_currents, LG (%, against 6.25 uA) | -10 to 10 | -1.82 | 1.15 | -3.85 | -3.71 |
 | mirror_ratio_drift (%) | -0.1 to 0.1 | -1.1e-8 | -4.0e-9 | -7.4e-9 | -2.0e-8 |
 
-The replica's lower limit is set by the LG sink described above and leaves it 0.65% of margin at fast_1p26V_m20C.
-From the schematic the same figures are -0.65, 0.64, -2.59 and -1.97% for the conveyor, and for the replica -2.87 and
--7.31, -1.57 and -3.39, -4.34 and -10.27, -4.15 and -10.26%. The layout sits 0.5 to 1% lower, mostly from the
-resistor heads.
+These are from the `.ci/run` of commit 9bbcba1, each on its cell's extraction. What the replica leaves of the
+mirrored standing current is the pedestal at each shaper output, and 10% of the HG sink is 25 mV there, under a
+tenth of full scale, which sets the replica's limits.
 
 The mirror's bench (`benches/mirror_gain.sp`) sinks the conveyor's current from DRAIN, holds HG, LG and the drain of
 one trim-like cascode on FEED at 0.54 VDD, and takes VCP from a copy of the bias block's cascode replica and divider.
