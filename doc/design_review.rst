@@ -97,20 +97,22 @@ what the case would have cost.
    * - DR-13
      - Trimmed ratio at slow hot, -0.58% on one sample of forty.
      - blocks a row
-     - DR-12 removed the HG shaper's dynamic compression at slow hot.
+     - DR-12 removed the HG shaper's dynamic compression at slow hot. Worst sample of forty -0.18 to +0.34% on
+       the schematic and +0.38% (slow cold) on the drawn conveyor, replica and mirror.
      - ``trim`` bench, ten samples at every corner, on the schematic and on the extracted core.
    * - DR-14
      - HG noise 3.62 fC at slow hot. The mirror gave 6.3 of 13.1 fC^2 and follows the standing current.
      - blocks a row
      - Standing current halved to 100 uA, the shaper's bias lines (IBIAS, vbp, vtail) filtered by rsil and
        cap_cmim, and the CM sense degeneration halved. The sweep of standing current and finger size is in
-       ``doc/noise-sweep.md``.
+       ``doc/noise-sweep.md``. 2.91 fC on the schematic, 3.33 fC on the drawn core, which stays pending.
      - ``noise`` bench at slow hot, printing the largest sources.
    * - DR-15
      - HG full scale at typical 0.2834 V against 0.28 V, and 0.2775 V with every mirror finger as its own
        device.
      - blocks a row on the extracted core
      - DR-12 returned the charge that the input nodes took. The mirror keeps its 2u/1u fingers for matching.
+       0.290 V on the schematic and 0.287 V on the drawn core at typical.
      - ``channel`` bench at typical, on the schematic and with the drawn cells.
    * - DR-16
      - Magic extracts every gate stripe: the drawn mirror alone has 3060 devices against 8 schematic
