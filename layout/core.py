@@ -51,28 +51,29 @@ class Drawing:
 
     def via1_column(self, x, y1, y2):
         """Via1 cuts up a Metal1 column, with one enclosure on each metal so no notch is left."""
-        pitch = VIA + VIA_SPACE
-        count = max(1, int((y2 - y1 - 0.1 + VIA_SPACE) / pitch))
-        start = (y1 + y2) / 2 - (count - 1) * pitch / 2
-        for index in range(count):
-            y = start + index * pitch
-            self.box(VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        low = start - VIA / 2
-        high = start + (count - 1) * pitch + VIA / 2
-        self.box(METAL1, x - VIA / 2 - 0.01, low - 0.05, x + VIA / 2 + 0.01, high + 0.05)
-        self.box(METAL2, x - VIA / 2 - 0.05, low - 0.01, x + VIA / 2 + 0.05, high + 0.01)
+        self.via1_strip(x, y1, y2, vertical=True)
 
     def via1_row(self, x1, x2, y):
+        self.via1_strip(y, x1, x2, vertical=False)
+
+    def via1_strip(self, across, low_end, high_end, vertical):
+        """Via1 cuts along one line, placed by their position along it and across it."""
+        def box(layer, along1, across1, along2, across2):
+            if vertical:
+                self.box(layer, across1, along1, across2, along2)
+            else:
+                self.box(layer, along1, across1, along2, across2)
+
         pitch = VIA + VIA_SPACE
-        count = max(1, int((x2 - x1 - 0.1 + VIA_SPACE) / pitch))
-        start = (x1 + x2) / 2 - (count - 1) * pitch / 2
+        count = max(1, int((high_end - low_end - 0.1 + VIA_SPACE) / pitch))
+        start = (low_end + high_end) / 2 - (count - 1) * pitch / 2
         for index in range(count):
-            x = start + index * pitch
-            self.box(VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            along = start + index * pitch
+            box(VIA1, along - VIA / 2, across - VIA / 2, along + VIA / 2, across + VIA / 2)
         low = start - VIA / 2
         high = start + (count - 1) * pitch + VIA / 2
-        self.box(METAL1, low - 0.05, y - VIA / 2 - 0.01, high + 0.05, y + VIA / 2 + 0.01)
-        self.box(METAL2, low - 0.01, y - VIA / 2 - 0.05, high + 0.01, y + VIA / 2 + 0.05)
+        box(METAL1, low - 0.05, across - VIA / 2 - 0.01, high + 0.05, across + VIA / 2 + 0.01)
+        box(METAL2, low - 0.01, across - VIA / 2 - 0.05, high + 0.01, across + VIA / 2 + 0.05)
 
 
 class Mos:
