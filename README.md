@@ -48,9 +48,10 @@ figure comes from the model, which is not built yet. Worst means the worst corne
 | power at rest | 6.5 mW | 3.82 mW | typ_1p20V_27C | met |
 | model against transistors, LG peak | 2% | none | | pending, model not built |
 
-On the schematic of every cell the same benches gave a ratio flatness of 0.051% (with the first drawing of the
-mirror, `doc/failures/mirror-layout.md`), an HG noise of 2.91 fC and a trimmed ratio of -0.18 to +0.34%
-(`signoff sim` runs of this session).
+Earlier `signoff sim` runs of this revision, on the same circuits, help to place the misses: with every cell from
+its schematic the trimmed ratio was -0.18 to +0.34%; with the mirror from its schematic and the conveyor and replica
+extracted the HG noise was 2.91 fC; and with the first drawing of the mirror extracted the ratio flatness was 0.051%
+(`doc/failures/mirror-layout.md`).
 
 The project's own rows keep the design-review cases (see `doc/design_review.rst`).
 
