@@ -9,19 +9,19 @@
 * on at every code and makes the LG share code/64.
 * Hold DUMP near the LG rest level (0.5 V). The split follows the drain voltage through the
 * cascodes' DIBL, and DUMP at VSS pulls every weight about 3% low.
-xspare DUMP VCP FEED VDD sg13_lv_pmos w=0.3125u l=0.5u
-xlg0 LG gate_lg0 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=1
-xdump0 DUMP gate_dump0 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=1
-xlg1 LG gate_lg1 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=2
-xdump1 DUMP gate_dump1 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=2
-xlg2 LG gate_lg2 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=4
-xdump2 DUMP gate_dump2 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=4
-xlg3 LG gate_lg3 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=8
-xdump3 DUMP gate_dump3 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=8
-xlg4 LG gate_lg4 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=16
-xdump4 DUMP gate_dump4 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=16
-xlg5 LG gate_lg5 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=32
-xdump5 DUMP gate_dump5 FEED VDD sg13_lv_pmos w=0.3125u l=0.5u m=32
+xspare DUMP VCP FEED VDD sg13_lv_pmos w=0.31u l=0.5u $ a finger cascode over 64 is 0.3125u, off the 5 nm grid, so every unit is 0.31u
+xlg0 LG gate_lg0 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=1
+xdump0 DUMP gate_dump0 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=1
+xlg1 LG gate_lg1 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=2
+xdump1 DUMP gate_dump1 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=2
+xlg2 LG gate_lg2 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=4
+xdump2 DUMP gate_dump2 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=4
+xlg3 LG gate_lg3 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=8
+xdump3 DUMP gate_dump3 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=8
+xlg4 LG gate_lg4 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=16
+xdump4 DUMP gate_dump4 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=16
+xlg5 LG gate_lg5 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=32
+xdump5 DUMP gate_dump5 FEED VDD sg13_lv_pmos w=0.31u l=0.5u m=32
 
 * bit buffers
 xinv0n bit_n0 B0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
