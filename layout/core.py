@@ -89,21 +89,30 @@ class Mos:
         self.finger = int(w / ng / GRID + 1e-6) * GRID
         pcell = drawing.layout.create_cell(device, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
         drawing.place(pcell, x, y)
-        self.pitch = l + 2 * 0.11 + CONTACT
+
+        # Under 0.3 um the PCell draws a dog-bone: contact pads 0.3 um tall, gates 0.03 um further out, and
+        # contact Metal1 from 0.02 um above the pad's bottom.
+        narrow = self.finger < 0.3 - 1e-6
+        self.space = 0.14 if narrow else 0.11
+        self.reach = 0.03 if narrow else 0.01
+        self.pitch = l + 2 * self.space + CONTACT
         self.columns = [x + 0.07 + CONTACT / 2 + index * self.pitch for index in range(ng + 1)]
         self.right = x + ng * self.pitch + 0.3
-        self.top = y + self.finger
+        self.top = y + max(self.finger, 0.3)
         self.bottom = y
 
     def gates(self, height=0.3):
         """Poly bar over the gate ends, contacted along its length; returns the Metal1 bar."""
         d = self.drawing
-        x1 = self.columns[0] + CONTACT / 2 + 0.11
-        x2 = self.columns[-1] - CONTACT / 2 - 0.11
+        x1 = self.columns[0] + CONTACT / 2 + self.space
+        x2 = self.columns[-1] - CONTACT / 2 - self.space
+        if x2 - x1 < 0.4:
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - 0.2, middle + 0.2
         y1 = self.top + 0.18
         y2 = y1 + height
         d.box(GATPOLY, x1, self.top + 0.07, x2, y2)
-        count = int((x2 - x1 - 0.14 + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE))
+        count = max(1, int((x2 - x1 - 0.14 + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE)))
         pitch = CONTACT + CONTACT_SPACE
         start = (x1 + x2) / 2 - (count - 1) * pitch / 2
         cy = (y1 + y2) / 2
@@ -120,7 +129,7 @@ class Mos:
         y1 = y2 - height
         picked = self.columns[parity::2]
         for cx in picked:
-            d.box(METAL1, cx - CONTACT / 2, y1, cx + CONTACT / 2, self.bottom + 0.01)
+            d.box(METAL1, cx - CONTACT / 2, y1, cx + CONTACT / 2, self.bottom + self.reach)
         d.box(METAL1, picked[0] - CONTACT / 2, y1, picked[-1] + CONTACT / 2, y2)
         return (picked[0] - CONTACT / 2, y1, picked[-1] + CONTACT / 2, y2)
 
@@ -601,6 +610,369 @@ def mirror(layout):
     return d
 
 
+# trim (um)
+UNIT_PITCH = 1.44
+UNIT_WIDTH = 0.31
+TRIM_BITS = 6
+END_DUMMIES = 2
+FEED_TRACK = 1.4
+GATE_TRACK = (2.1, 0.6)
+DRAIN_TRACKS = {"LG": -2.6, "VDD": -1.8, "DUMP": -1.0}
+SWITCH_TIE = 10.3
+SWITCH_N = 12.3
+SWITCH_P = 23.3
+MIDDLE_BAND = 13.7
+UPPER_BAND = 26.3
+LINE_PITCH = 0.6
+BLEEDER_ROW = 35.3
+BLEEDER_PITCH = 2.9
+JOG_PITCH = 0.55
+GROUP_GAP = 1.5
+CLUSTER = 5.2
+SPINE_X = {"VCP": -2.0, "VDD": -3.5, "VSS": -5.0}
+
+# bleeder rows from the switches up, as (gate net, fingers)
+BLEEDER_ROWS = [
+    [("lg0", 1), ("dump0", 1), ("lg1", 2), ("dump1", 2)],
+    [("lg2", 4), ("dump2", 4)],
+    [("lg3", 8), ("dump3", 8)],
+    [("lg4", 16)], [("dump4", 16)], [("lg5", 16)], [("lg5", 16)], [("dump5", 16)], [("dump5", 16)],
+]
+
+
+def trim_pattern(bits=TRIM_BITS):
+    """Split unit at each position from the centre, as (side, bit); the spare is at the centre.
+
+    Bit 0's LG and DUMP units stand either side of the spare. Each half holds the other bits' 2^k units,
+    spread evenly along it, LG and DUMP in LG DUMP DUMP LG order within a bit, and the other half is its
+    mirror image, so every bit's LG and DUMP units have the centre as their centroid.
+    """
+    plan = {0: ("spare", None), 1: ("lg", 0), -1: ("dump", 0)}
+    counts = {bit: 2 ** bit for bit in range(1, bits)}
+    slots = sum(counts.values())
+    placed = dict.fromkeys(counts, 0)
+    for index in range(slots):
+        bit = max(counts, key=lambda b: ((index + 1) * counts[b] / slots - placed[b], b))
+        side = "lg" if placed[bit] % 4 in (0, 3) else "dump"
+        placed[bit] += 1
+        plan[index + 2] = plan[-(index + 2)] = (side, bit)
+    return plan
+
+
+def via3(drawing, x, y):
+    drawing.box(VIA3, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def riser(drawing, x, y1, y2):
+    """Metal2 line 0.3 um wide from y1 to y2, overlapping the pads at both ends."""
+    drawing.box(METAL2, x - 0.15, min(y1, y2) - 0.15, x + 0.15, max(y1, y2) + 0.15)
+
+
+def drain_pads(drawing, mos, parity, low=-0.13, high=0.32):
+    """Metal1 under a strap's Via1, grown to the minimum area on a short finger."""
+    for column in mos.columns[parity::2]:
+        drawing.box(METAL1, column - 0.105, mos.bottom + low, column + 0.105, mos.bottom + high)
+
+
+def stack(drawing, x, y):
+    """Via2 and Via3 from a Metal2 strap up to a Metal4 line through a Metal3 pad."""
+    via2(drawing, x, y)
+    drawing.box(METAL3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via3(drawing, x, y)
+
+
+class Lines:
+    """Horizontal Metal3 lines, one per name at fixed heights, drawn over the span of what lands on them."""
+
+    def __init__(self, drawing, heights):
+        self.drawing = drawing
+        self.heights = heights
+        self.spans = {}
+
+    def land(self, name, x, via=True):
+        y = self.heights[name]
+        if via:
+            via2(self.drawing, x, y)
+        low, high = self.spans.get(name, (x, x))
+        self.spans[name] = (min(low, x), max(high, x))
+        return y
+
+    def draw(self):
+        for name, (low, high) in self.spans.items():
+            y = self.heights[name]
+            self.drawing.box(METAL3, low - 0.3, y - 0.15, high + 0.3, y + 0.15)
+
+
+def split_unit(drawing, x, gate_track, drain_track, flipped):
+    """One split cascode with its source and gate up to the FEED and gate tracks and its drain down to LG or DUMP.
+
+    Every other unit is drawn with source and drain exchanged, so neighbours face source to source or drain to
+    drain. Drain facing source across the 0.56 um gap put 0.1 fF between FEED and LG or DUMP at every unit.
+    """
+    d = drawing
+    unit = Mos(d, x, 0.0, UNIT_WIDTH, 0.5, 1, "pmos")
+    source, drain = unit.columns[::-1] if flipped else unit.columns
+    for column in unit.columns:
+        d.via1_column(column, 0.0, UNIT_WIDTH)
+        d.box(METAL1, column - 0.105, -0.13, column + 0.105, 0.32)
+    riser(d, source, UNIT_WIDTH / 2, FEED_TRACK)
+    via2(d, source, FEED_TRACK)
+    d.box(METAL2, drain - 0.15, drain_track - 0.15, drain + 0.15, 0.26)
+    via2(d, drain, drain_track)
+
+    # gate tapped at the end of its bar away from the source riser
+    bar = unit.gates()
+    gate_x = bar[0] + 0.15 if flipped else bar[2] - 0.15
+    gate_y = (bar[1] + bar[3]) / 2
+    d.via1_row(gate_x - 0.15, gate_x + 0.15, gate_y)
+    riser(d, gate_x, gate_y, gate_track)
+    via2(d, gate_x, gate_track)
+    return gate_x, source, drain
+
+
+def split_dummy(drawing, x, vdd_top):
+    """End dummy with gate, source and drain on one Metal1 plate, dropped to the VDD tie."""
+    d = drawing
+    unit = Mos(d, x, 0.0, UNIT_WIDTH, 0.5, 1, "pmos")
+    bar = unit.gates()
+    left, right = unit.columns[0] - CONTACT / 2, unit.columns[1] + CONTACT / 2
+    d.box(METAL1, left, 0.0, right, bar[3])
+    d.box(METAL1, left, vdd_top, left + CONTACT, 0.0)
+    return unit.columns[0]
+
+
+def tap_up(drawing, mos, lines, name, height=0.4, at=None):
+    """Gate bar of a switch or buffer, tapped through Via1 and a Metal2 riser up to a line."""
+    d = drawing
+    bar = mos.gates(height)
+    x = at if at is not None else bar[0] + 0.15
+    y = (bar[1] + bar[3]) / 2
+    d.via1_row(x - 0.15, x + 0.15, y)
+    riser(d, x, y, lines.land(name, x))
+    return x
+
+
+def source_down(drawing, bar, x, lines, name):
+    """Source bar of a PMOS down through Via1 and a Metal2 riser to a supply line of the middle band."""
+    y = (bar[1] + bar[3]) / 2
+    drawing.via1_row(x - 0.15, x + 0.15, y)
+    riser(drawing, x, y, lines.land(name, x))
+
+
+def switch_group(drawing, net, fingers, gate_x, middle, upper):
+    """Pass gate of one cascode gate net to VCP (NMOS and PMOS, a finger per unit) and its pull-up to VDD.
+
+    The drains of both pass devices sit under gate_x, where the net's Metal4 line comes down.
+    """
+    d = drawing
+    side, bit = net[:-1], net[-1]
+    selected, other = (f"bit{bit}", f"bitn{bit}") if side == "lg" else (f"bitn{bit}", f"bit{bit}")
+    last_drain = fingers if fingers % 2 else fingers - 1
+    x = gate_x - 0.07 - CONTACT / 2 - 0.57 * (1 + last_drain) / 2
+
+    nmos = Mos(d, x, SWITCH_N, 0.15 * fingers, 0.13, fingers, "nmos")
+    nmos.bottom_bar(0)
+    nmos.strap(1, SWITCH_N, SWITCH_N + 0.3)
+    drain_pads(d, nmos, 1)
+    d.box(METAL2, gate_x - 0.3, SWITCH_N, gate_x + 0.3, SWITCH_N + 0.3)
+    stack(d, gate_x, SWITCH_N + 0.15)
+    tap_up(d, nmos, middle, selected)
+
+    pmos = Mos(d, x, SWITCH_P, 0.15 * fingers, 0.13, fingers, "pmos")
+    source = pmos.bottom_bar(0)
+    strap = pmos.strap(1, SWITCH_P, SWITCH_P + 0.3)
+    drain_pads(d, pmos, 1)
+    stack(d, gate_x, SWITCH_P + 0.15)
+    tap_up(d, pmos, upper, other)
+    source_down(d, source, (source[0] + source[2]) / 2, middle, "VCP")
+
+    pull = Mos(d, pmos.right + 0.75, SWITCH_P, 0.15, 0.13, 1, "pmos")
+    pull.strap(0, SWITCH_P, SWITCH_P + 0.3)
+    drain_pads(d, pull, 0)
+    d.box(METAL2, strap[2], SWITCH_P, pull.columns[0], SWITCH_P + 0.3)
+    supply = pull.bottom_bar(1)
+    tap_up(d, pull, upper, selected, at=(pull.columns[0] + pull.columns[1]) / 2)
+    source_down(d, supply, pull.columns[1], middle, "VDD")
+    return x, pull.right
+
+
+def bit_buffer(drawing, bit, x, middle, upper, tie_top):
+    """Inverter and buffer of one trim pin; bit and its complement go up on Metal2 to both bands."""
+    d = drawing
+    outputs = {f"bitn{bit}": x + 1.3, f"bit{bit}": x + 3.5}
+    pin = x + 4.3
+    for offset, name, gate in ((0.0, f"bitn{bit}", "B"), (2.2, f"bit{bit}", f"bitn{bit}")):
+        nmos = Mos(d, x + offset, SWITCH_N, 0.15, 0.13, 1, "nmos")
+        pmos = Mos(d, x + offset, SWITCH_P, 0.3, 0.13, 1, "pmos")
+        column = nmos.columns[0]
+        d.box(METAL1, column - CONTACT / 2, tie_top, column + CONTACT / 2, SWITCH_N + nmos.reach)
+        source_down(d, pmos.bottom_bar(0), pmos.columns[0], middle, "VDD")
+        out = outputs[name]
+        for device in (nmos, pmos):
+            strap = device.strap(1, device.bottom, device.bottom + 0.3)
+            drain_pads(d, device, 1)
+            d.box(METAL2, strap[2], strap[1], out + 0.15, strap[3])
+        for device, lines in ((nmos, middle), (pmos, upper)):
+            at = (device.columns[0] + device.columns[1]) / 2
+            if gate == "B":
+                bar = device.gates(0.4)
+                y = (bar[1] + bar[3]) / 2
+                d.via1_row(at - 0.15, at + 0.15, y)
+                line = lines.heights["B"]
+                riser(d, at, y, line)
+                via2(d, at, line)
+                d.box(METAL3, at - 0.3, line - 0.15, pin + 0.3, line + 0.15)
+                via2(d, pin, line)
+            else:
+                tap_up(d, device, lines, gate, at=at)
+    for name, column in outputs.items():
+        riser(d, column, SWITCH_N + 0.15, upper.land(name, column))
+        middle.land(name, column)
+    riser(d, pin, middle.heights["B"], upper.heights["B"])
+    d.label(METAL2_LABEL, f"B{bit}", pin, (middle.heights["B"] + upper.heights["B"]) / 2)
+    return x + CLUSTER
+
+
+def bleeder_row(drawing, y, row, gate_x, tops):
+    """One row of long bleeders: VCP bar below, gates on VSS with a tie above, drains jogged to each net's line."""
+    d = drawing
+    x = 0.0
+    for level, (net, fingers) in enumerate(row):
+        device = Mos(d, x, y, 0.15 * fingers, 10, fingers, "nmos")
+        device.bottom_bar(0)
+        device.strap(1, y, y + 0.3)
+        drain_pads(d, device, 1)
+        device.gates()
+        column = device.columns[fingers // 2 | 1]
+        jog = y - 0.6 + JOG_PITCH * level
+        riser(d, column, y + 0.15, jog)
+        via2(d, column, jog)
+        d.box(METAL3, min(column, gate_x[net]) - 0.2, jog - 0.15, max(column, gate_x[net]) + 0.2, jog + 0.15)
+        via3(d, gate_x[net], jog)
+        tops[net] = max(tops.get(net, jog), jog)
+        x = device.right + 1.0
+    end = x - 1.0
+
+    # VCP bar, gate bar and tie, all carried left to the spines
+    d.box(METAL1, SPINE_X["VCP"] - 0.4, y - 0.8, end, y - 0.4)
+    d.via1_row(SPINE_X["VCP"] - 0.4, SPINE_X["VCP"] + 0.4, y - 0.6)
+    d.box(METAL1, SPINE_X["VSS"] - 0.4, y + 0.5, end, y + 0.76)
+    tie = ptap(d, 0.0, y + 1.1, end, 0.6)
+    d.box(METAL1, SPINE_X["VSS"] - 0.4, y + 0.5, tie[0] + 0.1, tie[3])
+    d.via1_row(SPINE_X["VSS"] - 0.4, SPINE_X["VSS"] + 0.4, y + 1.0)
+    return end
+
+
+def trim(layout):
+    d = Drawing(layout, "trim")
+    plan = trim_pattern()
+    half = max(plan)
+    slots = 2 * (half + END_DUMMIES) + 1
+    width = slots * UNIT_PITCH
+    gate_nets = ["VCP"] + [f"{side}{bit}" for bit in range(TRIM_BITS) for side in ("lg", "dump")]
+    gate_tracks = {net: GATE_TRACK[0] + GATE_TRACK[1] * index for index, net in enumerate(gate_nets)}
+
+    # switch groups from the left, widest first, then the bit buffers
+    middle_names = ["B"] + [f"{name}{bit}" for bit in range(TRIM_BITS) for name in ("bit", "bitn")] + ["VCP", "VDD"]
+    upper_names = middle_names[:-2]
+    middle = Lines(d, {name: MIDDLE_BAND + LINE_PITCH * index for index, name in enumerate(middle_names)})
+    upper = Lines(d, {name: UPPER_BAND + LINE_PITCH * index for index, name in enumerate(upper_names)})
+    gate_x = {}
+    x = 2.0
+    for bit in reversed(range(TRIM_BITS)):
+        for side in ("lg", "dump"):
+            fingers = 2 ** bit
+            last_drain = fingers if fingers % 2 else fingers - 1
+            centre = x + 0.07 + CONTACT / 2 + 0.57 * (1 + last_drain) / 2
+            gate_x[f"{side}{bit}"] = round(centre / GRID) * GRID
+            _, right = switch_group(d, f"{side}{bit}", fingers, gate_x[f"{side}{bit}"], middle, upper)
+            x = right + GROUP_GAP
+    groups_end = x - GROUP_GAP
+    x = groups_end + 1.5
+    for bit in range(TRIM_BITS):
+        x = bit_buffer(d, bit, x, middle, upper, SWITCH_TIE + 0.38)
+    block_end = x
+    switch_tie = ptap(d, SPINE_X["VSS"] - 0.4, SWITCH_TIE, block_end - SPINE_X["VSS"] + 0.4, 0.6)
+    d.box(METAL1, SPINE_X["VCP"] - 0.4, SWITCH_N - 0.8, groups_end, SWITCH_N - 0.4)
+    d.via1_row(SPINE_X["VCP"] - 0.4, SPINE_X["VCP"] + 0.4, SWITCH_N - 0.6)
+    d.via1_row(SPINE_X["VSS"] - 0.4, SPINE_X["VSS"] + 0.4, (switch_tie[1] + switch_tie[3]) / 2)
+    middle.land("VCP", SPINE_X["VCP"])
+    middle.land("VDD", SPINE_X["VDD"])
+    middle.draw()
+    upper.draw()
+
+    # n-well tie over the PMOS row
+    well_tie = SWITCH_P + 1.3
+    d.place(d.layout.create_cell("ntap1", "SG13_dev", {"w": f"{round(block_end + 1.0, 2)}u", "l": "1.0u"}), -1.0, well_tie)
+    d.box(METAL1, SPINE_X["VDD"] - 0.4, well_tie + 0.1, block_end, well_tie + 0.9)
+    d.via1_row(SPINE_X["VDD"] - 0.4, SPINE_X["VDD"] + 0.4, well_tie + 0.5)
+    d.box(NWELL, -1.5, SWITCH_P - 0.4, block_end + 0.5, well_tie + 1.3)
+
+    # bleeders
+    tops = {}
+    rows = [BLEEDER_ROW + BLEEDER_PITCH * index for index in range(len(BLEEDER_ROWS))]
+    for y, row in zip(rows, BLEEDER_ROWS):
+        bleeder_row(d, y, row, gate_x, tops)
+
+    # split units, dummies at both ends with the VDD shield between LG and DUMP on their first columns
+    vdd_top = -3.6
+    drains = {"lg": "LG", "dump": "DUMP", "spare": "DUMP"}
+    spans = {}
+    for slot in range(slots):
+        x = slot * UNIT_PITCH
+        position = slot - half - END_DUMMIES
+        if position not in plan:
+            column = split_dummy(d, x, vdd_top - 0.05)
+            if slot in (0, slots - 1):
+                d.via1_row(column - 0.15, column + 0.15, DRAIN_TRACKS["VDD"])
+                d.box(METAL2, column - 0.15, DRAIN_TRACKS["VDD"] - 0.25, column + 0.15, DRAIN_TRACKS["VDD"] + 0.25)
+                via2(d, column, DRAIN_TRACKS["VDD"])
+                spans["VDD"] = (min(spans.get("VDD", (column,))[0], column), column)
+            continue
+        side, bit = plan[position]
+        net = "VCP" if side == "spare" else f"{side}{bit}"
+        gate, source, drain = split_unit(d, x, gate_tracks[net], DRAIN_TRACKS[drains[side]], slot % 2 == 1)
+        for name, column in ((net, gate), (drains[side], drain), ("FEED", source)):
+            low, high = spans.get(name, (column, column))
+            spans[name] = (min(low, column), max(high, column))
+    d.box(METAL3, spans["FEED"][0] - 0.3, FEED_TRACK - 0.2, spans["FEED"][1] + 0.3, FEED_TRACK + 0.2)
+
+    # gate tracks, each net's Metal4 line from its track up to its switches and bleeders
+    spans["VCP"] = (SPINE_X["VCP"], spans["VCP"][1])
+    for net, y in gate_tracks.items():
+        low, high = spans[net]
+        if net != "VCP":
+            low, high = min(low, gate_x[net]), max(high, gate_x[net])
+            via3(d, gate_x[net], y)
+            d.box(METAL4, gate_x[net] - 0.2, y - 0.2, gate_x[net] + 0.2, tops[net] + 0.2)
+        d.box(METAL3, low - 0.3, y - 0.15, high + 0.3, y + 0.15)
+    via2(d, SPINE_X["VCP"], gate_tracks["VCP"])
+    for name, y in DRAIN_TRACKS.items():
+        low, high = spans[name]
+        d.box(METAL3, low - 0.3, y - 0.2, high + 0.3, y + 0.2)
+
+    # n-well and its tie under the split row
+    tie = d.layout.create_cell("ntap1", "SG13_dev", {"w": f"{round(width + 1.0, 2)}u", "l": "1.0u"})
+    d.place(tie, -1.0, vdd_top - 1.0)
+    d.box(METAL1, SPINE_X["VDD"] - 0.4, vdd_top - 0.9, width, vdd_top - 0.1)
+    d.via1_row(SPINE_X["VDD"] - 0.4, SPINE_X["VDD"] + 0.4, vdd_top - 0.5)
+    d.box(NWELL, -1.3, vdd_top - 1.3, width + 0.3, 1.0)
+
+    # spines
+    d.box(METAL2, SPINE_X["VCP"] - 0.4, gate_tracks["VCP"] - 0.3, SPINE_X["VCP"] + 0.4, rows[-1] - 0.4)
+    d.box(METAL2, SPINE_X["VDD"] - 0.4, vdd_top - 0.9, SPINE_X["VDD"] + 0.4, well_tie + 0.9)
+    d.box(METAL2, SPINE_X["VSS"] - 0.4, switch_tie[1], SPINE_X["VSS"] + 0.4, rows[-1] + 1.3)
+
+    # ports
+    d.label(METAL1_LABEL, "VDD", SPINE_X["VDD"] + 1.0, vdd_top - 0.5)
+    d.label(METAL1_LABEL, "VSS", SPINE_X["VSS"], (switch_tie[1] + switch_tie[3]) / 2)
+    d.label(METAL2_LABEL, "VCP", SPINE_X["VCP"], (gate_tracks["VCP"] + SWITCH_N) / 2)
+    d.label(METAL3_LABEL, "FEED", sum(spans["FEED"]) / 2, FEED_TRACK)
+    for name in ("LG", "DUMP"):
+        d.label(METAL3_LABEL, name, sum(spans[name]) / 2, DRAIN_TRACKS[name])
+    return d
+
+
 def picture(gds, target):
     """PNG of the drawn array with diffusion, poly and the two lower metals only."""
     import klayout.lay as lay
@@ -622,7 +994,7 @@ def main():
         return
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(folder, exist_ok=True)
-    for draw in (conveyor, replica, mirror):
+    for draw in (conveyor, replica, mirror, trim):
         layout = db.Layout()
         layout.dbu = 0.001
         top = draw(layout).cell
