@@ -9,11 +9,13 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet --no-cache-dir klayout
 
-# drawn cells, written to build/layout, and the mirror's merged extraction
+# drawn cells, written to build/layout, and the merged extractions of the mirror and the trim
+MERGED := mirror trim
+
 layout: layout-gds
-	signoff extract layout/magic.toml mirror
+	signoff extract layout/magic.toml $(MERGED)
 	mkdir -p build/merged
-	$(PYTHON) layout/merge.py build/extracted/mirror.spice build/merged/mirror.spice
+	@for cell in $(MERGED); do $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # the drawn cells' GDS alone, which a planted layout fault rebuilds
 layout-gds:
