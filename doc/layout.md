@@ -1,10 +1,10 @@
 # Layout of the core
 
-The conveyor, the replica and the mirror are drawn by one klayout.db script, `layout/core.py`, from the kit's PCells
-(nmos, pmos, rsil, ntap1 and ptap1 of the SG13_dev library) and wired with plain rectangles, on Metal1 and Metal2 in
-the small cells and up to Metal4 in the mirror. `make layout` writes `build/layout/conveyor.gds`, `replica.gds` and
-`mirror.gds`, then extracts the mirror and merges its fingers (see Extraction and device counts), in about 23 s. The
-trim will be added to the same script. Nothing is committed from build/.
+The conveyor, the replica, the mirror and the trim are drawn by one klayout.db script, `layout/core.py`, from the
+kit's PCells (nmos, pmos, rsil, ntap1 and ptap1 of the SG13_dev library) and wired with plain rectangles, on Metal1
+and Metal2 in the small cells and up to Metal4 in the mirror and the trim. `make layout` writes
+`build/layout/conveyor.gds`, `replica.gds`, `mirror.gds` and `trim.gds`, then extracts the mirror and the trim and
+merges their fingers (see Extraction and device counts), in about 15 s. Nothing is committed from build/.
 
 ## How a device is wired
 
@@ -151,6 +151,60 @@ source network is symmetric about both axes of the array.
 In the picture, the spare units are the ones without a Metal2 riser, and the centre unit has no cascode.
 `make layout-picture` renders it from the GDS.
 
+## Trim
+
+The trim splits the FEED current of the mirror's five trim fingers between LG and DUMP. Its 127 split units
+(63 towards LG, 63 towards DUMP and the spare) stand in one row, each unit its own pmos PCell of one finger, 1.44 um
+apart, with two dummy units at each end whose gate, source and drain are tied to VDD. The schematic's unit of 0.3125u
+(a finger cascode over 64) is off the 5 nm grid, and the PCell rounds it down, so every unit of `circuits/trim.sp`
+is now 0.31u. The weights stay binary and only the current density of the split rises by 0.8%.
+
+The row is placed from the centre outwards. The spare sits at the centre with bit 0's LG unit on its right and its
+DUMP unit on its left. Every other bit has 2^k units in each half, spread evenly along the half, and the left half is
+the mirror image of the right one, so the LG and the DUMP units of bits 1 to 5 have the centre of the row as their
+centroid exactly. Bit 0 is off by one unit pitch either way. In the row below, `S` is the spare, a digit k is an LG
+unit of bit k and a letter is a DUMP unit (`a` for bit 0 to `f` for bit 5):
+
+```
+54f3fe525efdf45b54fdfe5c5ef3f4554f3fe5c5efdf45154fdfe525ef3f45aS054f3fe525efdf45154fdfe5c5ef3f4554f3fe5c5efdf45b54fdfe525ef3f45
+```
+
+`trim_pattern()` in the script produces it. Every other unit is drawn with source and drain exchanged, so neighbours
+face each other source to source or drain to drain (see the note on the first drawing in the failure notes on the
+trim layout).
+
+### Wiring
+
+Each unit takes its source up on a Metal2 riser to the FEED track, a Metal3 track just over the row, and its gate up
+to one of 13 Metal3 gate tracks above that (VCP for the spare, then the gate nets of LG and DUMP of every bit). The
+drains go down on Metal2 to the DUMP track, then a VDD shield track, then the LG track, which is the farthest from
+the row so that it couples least to FEED. The shield ends on the dummies' Metal1, which drops to an ntap1 strip under
+the row.
+
+The switch block stands over the gate tracks. The NMOS pass devices are in one row over a ptap1 strip, the PMOS pass
+devices and the VDD pull-ups in a second row under an ntap1 strip, both as narrow 0.15u fingers, one finger a unit as
+in the schematic. Each gate net has its own group, widest bit first from the left, and the six bit buffers follow on
+the right. Between the two rows a band of Metal3 lines carries bit k and its complement to the NMOS gates, and VCP and
+VDD to the PMOS sources. A second band over the PMOS row carries them to the PMOS gates. Each gate net then has a
+Metal4 line at its group, which lands on its gate track below and on its bleeders above.
+
+The bleeders (0.15u by 10u fingers, one a unit) fill nine rows over the switch block, each with its VCP bar under
+it and a ptap1 strip over its gate bar, which is on VSS. A short Metal3 jog carries each bleeder's drains to its
+net's Metal4 line. VCP, VDD and VSS come in on Metal2 spines along the left side.
+
+| Port | Layer | Where |
+|---|---|---|
+| FEED, LG, DUMP | Metal3 | the FEED, LG and DUMP tracks |
+| VCP | Metal2 | VCP spine |
+| VDD | Metal1 | tie strip under the split row |
+| VSS | Metal1 | tie strip under the NMOS pass devices |
+| B0 to B5 | Metal2 | pin riser at the right of each bit buffer |
+
+The gate tracks cover only the span of their units, but most bits spread over the whole row, so the wire capacitance
+of a gate net does not scale with its bit. Gate lg0 carries 29 fF against 146 fF for gate lg5, where the schematic
+has one unit's gate and switch against 32 of them. The channel's trim step at the pulse peak is the row that watches
+this (see Sign-off).
+
 ## Extraction and device counts
 
 Magic extracts every gate stripe and every resistor segment as its own device, and signoff merges the parallel
@@ -161,6 +215,7 @@ fingers and the series segments before it compares them with the schematic.
 | conveyor | 3 | 32 | 30 | 2 | 1716 |
 | replica | 7 | 46 | 26 | 20 | 7016 |
 | mirror | 8 | 3060 | 3060 | 0 | 32025 |
+| trim | 85 | 545 | 545 | 0 | 12659 |
 
 Of the mirror's 3060 devices, 2866 are the schematic's fingers and 194 are shorted dummies (90 in the spare units, 104
 at the row ends). Simulated as Magic writes it, the mirror_gain bench took 36.5 s of ngspice at typical against
@@ -172,6 +227,11 @@ with `ng` fingers, sums their junction areas and perimeters (swapping drain and 
 finger the other way round), and leaves out fingers whose four terminals are on one net. Every wire capacitance is
 kept as extracted (6643 fF). The merged netlist has 8 devices, matches the schematic in `signoff run`, and runs the
 same bench in 0.9 s.
+
+The trim's 545 devices are its 127 split units, the four end dummies, 126 fingers each of NMOS pass device, PMOS
+pass device and bleeder, 12 pull-ups and 24 buffer devices. The same `make layout` merges them into
+`build/merged/trim.spice` with 85 devices, one for each line of the schematic, and keeps its 1244 fF of wire
+capacitance. Both `signoff/trim.toml` and the models configuration use it.
 
 Each resistor body is also left as a floating node with its own capacitance (`Rfloat` lines in the netlist), which
 is harmless.
@@ -231,3 +291,51 @@ cells. While drawing, `signoff extract signoff/replica.toml replica` runs the ma
 `build/extracted/replica.spice` in about 2.5 s. A whole `signoff run` of one cell takes about 22 s, most of it in DRC. For the mirror, `signoff extract` takes 17 s and
 a whole `signoff run` with two cores 70 s (DRC 69 s, LVS 21 s, extraction 18 s and the four corners 54 s, partly in
 parallel).
+
+### Trim
+
+`signoff/trim.toml` has the same four corners and one row on the trim alone, judged on the merged netlist. Its bench
+(`benches/trim_share.sp`) feeds FEED from five mirror fingers that copy a pulse of 5/760 of the conveyor current
+(100 uA at rest, 2.6 mA at the peak, 4 ns rise and 36 ns fall), holds LG and DUMP at 0.54 VDD and takes VCP from the
+bias block's cascode replica. It prints the LG share of the charge in the 50 ns after the pulse starts, about what
+the LG shaper's peak takes in, times 64 and less the code, at codes 63, 32 and 0. The limit is half an LSB. The
+share of the peak currents is printed beside it and not judged. From `signoff run signoff/trim.toml`, which ends
+SIGNOFF PASS with zero DRC errors and an LVS match, in LSB:
+
+| Figure | Code | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
+|---|---|---|---|---|---|
+| share_error_lsb (row, -0.5 to 0.5) | 63 | -0.0122 | -0.0174 | -0.0082 | -0.0088 |
+| | 32 | -0.0021 | -0.0029 | -0.0003 | -0.0015 |
+| | 0 | 0.0053 | 0.0075 | 0.0035 | 0.0038 |
+| peak_error_lsb (printed) | 63 | 0.022 | 0.027 | 0.023 | 0.020 |
+| | 32 | 0.013 | 0.014 | 0.015 | 0.011 |
+| | 0 | 0.633 | 0.730 | 0.573 | 0.559 |
+
+The schematic gives under 0.0001 LSB for the row and 0.028 LSB for the peak share at code 0. What is left at code 0
+on the drawing is the current that FEED's swing drives through 3.1 fF of wiring into LG, most of it between the
+contact columns of each unit, and it returns as FEED recovers. Mismatch is not simulated in the row. A run with 10
+samples at typical (`signoff sim signoff/trim.toml trim_share --samples 10`, on the first drawing and on the step of a
+DC sweep) spread the share at code 32 with a sigma of 0.41 LSB, which is the schematic's unit size and not the
+drawing.
+
+The channel benches at typ_1p20V_27C, each with the drawn trim, with the trim's schematic and the other cells drawn,
+and with every cell's schematic (`signoff sim signoff/frontend.toml BENCH --corner typ_1p20V_27C`, the trim bench
+with `--samples 0`). CPU is the user time of the whole `signoff sim` command, with one ngspice thread:
+
+| Figure | All drawn | Trim schematic | All schematic |
+|---|---|---|---|
+| channel: fullscale_v, HG (V) | 0.28701 | 0.28712 | 0.28978 |
+| channel: fullscale_v, LG (V) | 0.30205 | 0.30237 | 0.30090 |
+| channel: CPU (s) | 51.5 | 38.0 | 31.5 |
+| trim_span: code0_pct (%) | -5.2718 | | -5.2713 |
+| trim_span: code63_pct (%) | 5.1114 | | 5.1115 |
+| trim_span: CPU (s) | 21.7 | | 7.4 |
+| trim: untrimmed_error_pct (%) | 0.245 | 0.158 | 0.148 |
+| trim: ratio_error_pct at typical, code | -0.079, 34 | -0.007, 33 | -0.014, 33 |
+| trim: trim_seconds (s) | 26.5 | 21.5 | 18.4 |
+| trim: CPU (s) | 37.9 | 30.3 | 19.4 |
+
+The drawn trim raises the untrimmed ratio error at typical by 0.087%, about half an LSB, and the code found moves
+from 33 to 34 (see the failure notes on the trim layout). The trim bench's 10 mismatch samples at every corner, and
+the other channel benches on the drawn trim, were not run here.
+
