@@ -323,16 +323,18 @@ DUMMY_ROW = 6.4
 SPINE_PITCH = 1.5
 SPINE_WIDTH = 0.8
 SPINES = ["DIODE", "HGS", "LGS", "SENSE", "VCP", "HG", "LG", "DRAIN"]
+# VCP dips with the pulse, so what each output picks up from it must follow the finger count. LG runs
+# below HG, away from the cascode gates, to keep its VCP coupling under an eighth of HG's.
 TRACKS = {
     "DIODE": (0.45, 0.32), "HGS": (1.0, 0.32), "LGS": (1.55, 0.32), "SENSE": (2.33, 0.4),
-    "DRAIN": (4.3, 0.8), "HG": (5.78, 0.8), "LG": (6.95, 0.8), "VCP": (7.83, 0.4),
+    "DRAIN": (4.3, 0.8), "HG": (6.95, 0.8), "LG": (5.78, 0.8), "VCP": (7.83, 0.4),
 }
 SHIELD_TRACK = (5.04, 0.2)
 
 # drain strap extent of each net, from the bottom of the finger group
 STRAPS = {
     "DIODE": (0.15, 0.8), "HGS": (0.7, 1.3), "LGS": (1.25, 1.85),
-    "DRAIN": (3.65, 4.95), "HG": (5.1, 6.45), "LG": (6.4, 7.35),
+    "DRAIN": (3.65, 4.95), "HG": (6.4, 7.35), "LG": (5.1, 6.45),
 }
 TRUNK = 0.3
 SOURCE_TRACK = {"D": "DIODE", "H": "HGS", "L": "LGS"}
@@ -539,7 +541,7 @@ def mirror(layout):
                 track(net, y_finger + offset, height)
             elif row in lg_units:
                 branch(net, row, y_finger + offset, height, lg_units[row])
-        # VDD shield between DRAIN and HG
+        # VDD shield between DRAIN and the output tracks
         shield = y_finger + SHIELD_TRACK[0]
         d.box(METAL3, 0.0, shield - SHIELD_TRACK[1] / 2, width, shield + SHIELD_TRACK[1] / 2)
         for x in (row_left, right_dummy):

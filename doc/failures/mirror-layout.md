@@ -86,9 +86,37 @@ and hgs or the coupling to DRAIN, and it is still open. The full trim bench with
 
 ## Ratio flatness on the redrawn wiring
 
-The clean-clone run of the redrawn mirror (the whole `signoff run signoff/frontend.toml`) read a ratio flatness of
-0.412% at typ_1p20V_27C against the specification's 0.3%, where the first drawing had read 0.051% (flatness bench, drawn
-conveyor, replica and mirror, the rest schematic). The same run met the trimmed ratio at every corner (worst 0.38% at
-slow_1p14V_m20C) and the LG linearity (worst 0.60%). So the redrawn wiring trades the large-signal corner shift for a
-small-signal one. Which of the changed couplings does it (the shorter LGS and LG branches, the VDD shield between
-DRAIN and HG, or the drain straps) was not analysed. The row is pending.
+The clean-clone run of the redrawn mirror (the whole `signoff run signoff/frontend.toml` of commit 9bbcba1) read a
+ratio flatness of 0.412% at typ_1p20V_27C against the specification's 0.3%, where the first drawing had read 0.051%.
+With the drawn trim added it read 0.576%. Two causes were found, one in the bench and one in the wiring.
+
+**The first pulse sat on a settling baseline.** The trim pins of the shared bench fixture rose 10 ns into each run,
+so the operating point was solved at code 0 and the channel then settled to code 32. Before the first pulse at 300
+ns, HG's negative output was still about 30 uV from its later rest on the schematic and on the drawn mirror alike, and
+with the drawn trim the HG baseline read 9.001 mV before the first pulse and 8.777 mV before the second. The 0.2 pC
+point (a peak of 8.8 mV) lost about 0.3% with the drawn trim. The
+pins are now static from the operating point on, which also puts the AC benches (noise, stability) at code 32 rather
+than code 0.
+
+**LG picked up more of VCP than its share.** VCP dips by 1.0 mV at 0.2 pC and by 13.5 mV at 5 pC at typical (a probe
+of the flatness bench), because the diode cascodes' gate-drain capacitance follows the mirror gate. The dip is
+compressive, so any coupling from VCP that is not in proportion to the finger count bends the ratio. The cascodes'
+own capacitance is in proportion, but the wiring gave HG 140 fF and LG 50 fF, where an eighth of HG's would be 17.5
+fF: the LG track ran 0.28 um from the VCP track over the cascode gates. Copies of the merged netlist with single
+capacitances removed (these are not layouts) gave the following flatness at typical, with the old fixture:
+
+| Change to the merged mirror netlist | Flatness (%) |
+|---|---:|
+| none | 0.412 |
+| LG to VCP removed (50 fF) | 0.209 |
+| HG to LG removed (53 fF) | 0.372 |
+| LG to VDD removed (510 fF) | 0.420 |
+| every capacitance on LG removed | 0.125 |
+| 50 pF from VCP to VDD added at the top level | 0.212 |
+
+The HG and LG tracks of every row have changed places, so LG runs next to the VDD shield and HG next to VCP. HG to VCP
+is now 454 fF and LG to VCP 9.6 fF. A narrower LG track in its old place (0.4 um, 0.48 um from VCP) still left 27 fF.
+With the swapped tracks and static pins the flatness reads 0.046% at typ_1p20V_27C (`signoff sim
+signoff/frontend.toml flatness --corner typ_1p20V_27C`, drawn conveyor, replica, mirror and trim), and the HG noise
+3.29 fC at slow_1p14V_85C (3.33 before). `signoff run signoff/mirror.toml` passes DRC, LVS, its row and its fault
+with the new tracks.
