@@ -115,10 +115,15 @@ each unit drops Via2 onto its own:
 | LGS | finger drains | finger drain of LG units | rows with LG units, from the unit to the centre |
 | SENSE | finger gate bars | DRAIN, gate side | every row |
 | DRAIN | cascode drains | cascode drain of diode units | every row |
-| VDD shield | cascode drains | VDD | every row, between DRAIN and HG |
-| HG | cascode drains | cascode drain of HG units | every row |
+| VDD shield | cascode drains | VDD | every row, between DRAIN and LG |
 | LG | cascode drains | cascode drain of LG units | rows with LG units, from the unit to its LG trunk |
+| HG | cascode drains | cascode drain of HG units | every row |
 | VCP | cascode gate bars | VCP | every row |
+
+HG runs next to VCP and LG two tracks away from it. VCP dips with every pulse (13.5 mV at 5 pC at typical), and the
+cascodes' own capacitance carries that dip into each output in proportion to its fingers, so the wiring must do the
+same. With LG next to VCP it coupled 50 fF against HG's 140 fF and bent the ratio flatness to 0.4%. Now LG has 9.6 fF
+to VCP and HG 454 fF. The runs are in the failure note on the mirror array, under Ratio flatness on the redrawn wiring.
 
 The Metal2 drain straps of a unit cover only the height of the unit's own track, in the finger and in the cascode,
 so the tracks of other nets pass over the Metal1 contact columns rather than over a strap. The full-width tracks land
