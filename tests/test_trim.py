@@ -1,9 +1,10 @@
 import math
 import random
+from pathlib import Path
 
 import pytest
 
-from frontend import trim
+from frontend import trim, trim_bench
 from frontend.trim import Reading, TrimError
 
 # Shaper volts per pC of anode charge for each finger of the mirror copy (0.32 V at 3.125 pC on a shaper,
@@ -121,3 +122,36 @@ def test_noisy_readings_averaged_over_256_pulses_land_within_one_lsb():
     print(f"N=256: {miss_rate:.1%} beyond one LSB, rms {rms:.2f} LSB; N=1: {single_miss_rate:.1%}, rms {single_rms:.2f} LSB")
     assert single_rms > 2 * rms
     assert single_miss_rate > 10 * max(miss_rate, 0.001)
+
+
+def bench_session(slots):
+    return trim_bench.Session(".param vdd=1.2\n", "cells.spice", Path("."), "typical", slots)
+
+
+def test_bench_pin_corners_do_not_depend_on_the_codes():
+    # a resume alters the pin sources, and ngspice steps over any corner that the alter adds
+    session = bench_session(6)
+    session.codes = [16, 48]
+    before = list(session.pin_points())
+    session.codes = [16, 48, 35, 36, 37, 32]
+    after = list(session.pin_points())
+    assert len(before) == len(after) == 6
+    for old, new in zip(before, after):
+        assert old.split()[::2] == new.split()[::2]
+    assert after[0].split()[1::2] == ["0", "0", "0", "0", "1.2", "1.2", "0", "0", "1.2", "1.2", "0"]
+
+
+def test_bench_slots_settle_before_each_baseline():
+    slots = trim_bench.schedule(6)
+    assert slots[0][1][0] - trim_bench.BASELINE_NS >= 0
+    for (_, _, end), (switch, pulses, _) in zip(slots, slots[1:]):
+        assert switch == end
+        assert pulses[0] - switch == trim_bench.SETTLE_NS >= trim_bench.BASELINE_NS
+    for _, pulses, end in slots:
+        assert pulses[1] - pulses[0] == trim_bench.GAP_NS > trim_bench.WINDOW_NS + trim_bench.BASELINE_NS
+        assert end - pulses[1] == trim_bench.WINDOW_NS
+
+
+def test_bench_refuses_more_codes_than_slots():
+    with pytest.raises(RuntimeError):
+        bench_session(2).read([16, 48, 32])
