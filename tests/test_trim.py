@@ -155,3 +155,11 @@ def test_bench_slots_settle_before_each_baseline():
 def test_bench_refuses_more_codes_than_slots():
     with pytest.raises(RuntimeError):
         bench_session(2).read([16, 48, 32])
+
+
+def test_bench_pulses_carry_their_charge():
+    points = bench_session(2).anode_points().split()
+    peaks = [float(value[:-1]) * 1e-3 for value in points[3::6]]
+    starts = [float(value[:-1]) for value in points[0::6]]
+    assert [peak * 20e-9 for peak in peaks] == pytest.approx([0.5e-12, 4e-12, 0.5e-12, 4e-12])
+    assert starts == [start for _, pulses, _ in trim_bench.schedule(2) for start in pulses]

@@ -25,11 +25,15 @@ SECTIONS = [(r"\b(mos)_(ss|ff|tt|sf|fs)(_mismatch)?\b", r"\1_tt\3"), (r"\b(res|c
 # SETTLE_NS and SETTLE_NS + GAP_NS later, each peak is taken against its own baseline, and the next slot starts
 # WINDOW_NS after the second pulse. The first slot starts from the operating point and needs no settling.
 # Against the earlier 300 ns of settling, 300 ns between the pulses and 100 ns windows, these moved no printed
-# ratio by more than 0.009% (a twentieth of an LSB). Settling for 150 ns moved it by 0.026%, and 200 ns between the
-# pulses by 0.010%. Peaks come 33 to 51 ns after the pulse starts, from fast cold to slow hot.
+# ratio at typical by more than 0.009% (a twentieth of an LSB). Settling for 150 ns moved it by 0.026%, and 200 ns
+# between the pulses by 0.010%. Peaks come 33 to 51 ns after the pulse starts, from fast cold to slow hot.
 # Against a 0.2 ns step, 1 ns moved no ratio by more than 0.014%, while 2 ns moves it by up to 0.06% and
 # reltol=1e-4 by up to 0.021%.
 FIRST_NS, SETTLE_NS, GAP_NS, BASELINE_NS, WINDOW_NS, EDGE_NS, STEP_NS = 60, 200, 250, 50, 70, 1, 1
+
+# The pins settle more slowly at slow hot, where 200 ns moved the mid code's ratio by 0.025%. The corner's
+# transient has a single switch, so it keeps 300 ns.
+CORNER_SETTLE_NS = 300
 
 # The transient halts at the end of each read and resumes once the next codes are known. Every slot and pulse is
 # laid out when the deck is written, and a resume only alters the levels of the pin sources. ngspice takes its
@@ -67,27 +71,27 @@ cadc_lgn outlg_n 0 1.6p
 FAILURE = re.compile(r"(?im)^\s*(error|.*failed!)|timestep too small|aborted|transient op")
 
 
-def schedule(count):
+def schedule(count, settle=SETTLE_NS):
     """Pin switch, the two pulses and the end of each slot (ns)."""
     slots, switch, first = [], 0, FIRST_NS
     for _ in range(count):
         pulses = (first, first + GAP_NS)
         slots.append((switch, pulses, pulses[1] + WINDOW_NS))
         switch = pulses[1] + WINDOW_NS
-        first = switch + SETTLE_NS
+        first = switch + settle
     return slots
 
 
 class Session:
     """One ngspice process and one transient of a given number of slots, read a few codes at a time."""
 
-    def __init__(self, header, netlist, folder, name, slots, charges=trim.CHARGES_PC):
+    def __init__(self, header, netlist, folder, name, slots, settle=SETTLE_NS, charges=trim.CHARGES_PC):
         self.header, self.netlist, self.folder, self.name, self.charges = header, netlist, folder, name, charges
         supplies = re.findall(r"(?m)^\.param vdd=(\S+)", header)
         if len(supplies) != 1:
             raise RuntimeError("the header must set .param vdd exactly once")
         self.vdd = float(supplies[0])
-        self.slots, self.codes, self.process, self.transcript = schedule(slots), [], None, []
+        self.slots, self.codes, self.process, self.transcript = schedule(slots, settle), [], None, []
 
     def __enter__(self):
         return self
@@ -238,7 +242,7 @@ def main():
         at_corner = seen
     else:
         codes = list(dict.fromkeys([result.code, 32]))
-        with Session(corner_header, netlist, folder, "corner", len(codes)) as session:
+        with Session(corner_header, netlist, folder, "corner", len(codes), CORNER_SETTLE_NS) as session:
             at_corner = {reading.code: reading for reading in session.read(codes)}
     held, middle = at_corner[result.code], at_corner[32]
     print(f"code = {result.code}")

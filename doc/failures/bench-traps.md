@@ -9,3 +9,12 @@
   so `frontend.post` ranks those alone.
 - **Parallel `signoff sim`.** Two runs of one bench share a build folder and overwrite each other. Runs were kept one
   bench at a time.
+- **PWL corners added while a transient is halted.** ngspice sets the next breakpoint of a PWL source only when it
+  reaches the previous corner, so corners that an `alter` adds to a halted transient are stepped over. In the trim
+  bench this moved the verify readings by up to 0.1% (0.009% in the ratio) against the same schedule run without a
+  halt. The bench now writes both corners of every pin edge into the deck at every slot and alters only the levels,
+  and then a halted run prints the same measures as a straight one, digit for digit.
+- **Source stepping at slow cold.** Skipping gmin stepping (`gminsteps=0`) made the channel's operating point three
+  times cheaper at typical, but at slow_1p14V_m20C source stepping failed and ngspice fell back to a transient
+  operating point without an error, with a conveyor node 0.7 mV away from the gmin-stepping solution. The trim
+  bench keeps gmin stepping and fails a run whose log shows a transient operating point.
