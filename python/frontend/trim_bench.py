@@ -159,8 +159,11 @@ class Session:
     def _command(self, line):
         """Send one command and return what ngspice printed for it. A marker echoed after it ends the reply."""
         marker = "trim bench: command done"
-        self.process.stdin.write(f"{line}\necho {marker}\n")
-        self.process.stdin.flush()
+        try:
+            self.process.stdin.write(f"{line}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RuntimeError(f"ngspice ended before '{line[:60]}' in {self.name}; see {self.folder / self.name}.log")
         reply = []
         while True:
             text = self.process.stdout.readline()
