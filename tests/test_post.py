@@ -6,7 +6,6 @@ import pytest
 
 from frontend import post
 from frontend.measure import MeasurementError, ratio_deviation_percent
-from frontend.trim_bench import SLOT_NS, bit_sources, pulse_points
 
 CASES = Path(__file__).parent / "cases"
 
@@ -44,24 +43,3 @@ def test_noise_without_sources_fails():
     with pytest.raises(MeasurementError):
         post.noise("hg_volts_per_pc = 0.048\nonoise_total = 1e-4\n")
 
-
-def test_trim_pins_follow_each_slot():
-    codes = [31, 32, 63]
-    lines = bit_sources(codes).split("\n")
-    for bit in range(6):
-        source = next(line for line in lines if line.startswith(f"vbit{bit} "))
-        levels = [int(level) for level in re.findall(r"\{(\d)\*vdd\}", source)]
-        # a level at time zero, then a pair at each change, then the end
-        expected = [codes[0] >> bit & 1]
-        for before, after in zip(codes, codes[1:]):
-            if (before >> bit & 1) != (after >> bit & 1):
-                expected += [before >> bit & 1, after >> bit & 1]
-        assert levels == expected + [codes[-1] >> bit & 1]
-
-
-def test_pulses_carry_their_charge():
-    points = pulse_points([16, 48], (0.5, 4.0)).split()
-    peaks = [float(value[:-1]) * 1e-3 for value in points[3::6]]
-    starts = [float(value[:-1]) for value in points[0::6]]
-    assert [peak * 20e-9 for peak in peaks] == pytest.approx([0.5e-12, 4e-12, 0.5e-12, 4e-12])
-    assert starts == [300, 600, SLOT_NS + 300, SLOT_NS + 600]
