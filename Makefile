@@ -10,7 +10,7 @@ setup:
 	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet --no-cache-dir klayout
 
 # drawn cells, written to build/layout, and the merged extractions of the mirror and the trim
-MERGED := mirror trim
+MERGED := mirror trim conveyor replica
 
 layout: layout-gds
 	signoff extract layout/magic.toml $(MERGED)

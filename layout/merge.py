@@ -15,7 +15,7 @@ def value(text):
 
 
 def merge(lines):
-    """Fingers with the same nets, model, finger width and length become one device with ng fingers.
+    """MOS fingers with the same nets, model, finger width and length become one device with ng fingers.
 
     Geometry is summed, with the source and drain figures swapped on a finger that Magic wrote the
     other way round. A finger whose four terminals are one net is left out, because it carries no
@@ -24,7 +24,7 @@ def merge(lines):
     devices, kept, order = {}, [], []
     for line in lines:
         words = line.split()
-        if not words or words[0][0] not in "Xx" or len(words) < 6:
+        if not words or words[0][0] not in "Xx" or len(words) < 6 or not words[5].startswith("sg13_lv_"):
             kept.append(line)
             continue
         drain, gate, source, bulk, model = words[1:6]
@@ -56,7 +56,7 @@ def merge(lines):
             share = fingers / device["count"]
             left -= fingers
             merged.append(
-                f"X{len(merged)} {' '.join(device['nets'])} {device['model']} w={device['w'] * share * 1e6:.6g}u "
+                f"Xmerged{len(merged)} {' '.join(device['nets'])} {device['model']} w={device['w'] * share * 1e6:.6g}u "
                 f"l={device['l']} ng={fingers} ad={device['ad'] * share * 1e12:.6g}p as={device['as'] * share * 1e12:.6g}p "
                 f"pd={device['pd'] * share * 1e6:.6g}u ps={device['ps'] * share * 1e6:.6g}u {extra}".rstrip())
     return kept, merged
@@ -74,7 +74,7 @@ def main():
     text = [f"* {name}, parallel fingers merged from {source}"] + kept[1:header + 1] + merged + kept[header + 1:]
     with open(target, "w") as handle:
         handle.write("\n".join(text) + "\n")
-    print(f"{target}: {len(merged)} devices from {sum(1 for line in lines if line[:1] in 'Xx')}")
+    print(f"{target}: {len(merged)} MOS devices from {sum(1 for line in lines if line[:1] in 'Xx')} devices")
 
 
 if __name__ == "__main__":
