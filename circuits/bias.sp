@@ -46,13 +46,22 @@ xrvg_filter vg_raw VG VSS rsil w=0.5u l=727u $ 10 kOhm, adds to the 30 kOhm of t
 xcvg VG VSS cap_cmim w=40.4u l=40.4u $ 2.45 pF, tau 0.14 us at tt
 
 * VCP
-* VDD - VCP is the Vsg of a cascode replica plus a fixed fraction of (VDD - Vsg). A drop made
-* from the core current is PTAT and misses the window at one end of temperature, this one does not.
-* The divider runs at about 30 uA because VCP carries some 16 pF of cascode gates and must settle
-* within the start-up time. Adjust VDD - VCP with xrcp_top alone (about 14 mV per kOhm).
-xrcp_top VDD cp_top VSS rsil w=2u l=2185u $ 7.5 kOhm, VDD - VCP near 0.78 V
-xpcp VCP VCP cp_top VDD sg13_lv_pmos w=32u l=0.5u ng=8 $ four times the 3.5 uA per 4u/0.5u unit of the finger peak
-xrcp_bottom VCP VSS VSS rsil w=2u l=3714u $ 12.75 kOhm
+* VDD - VCP is about twice the Vsg of a wide PMOS in weak inversion, from a Vsg multiplier fed
+* by the core current, so it follows the cascodes over process and temperature and not VDD. Part
+* of the multiplier is rsil against rppd (3100 against 170 ppm/K), which lifts the drop at slow hot,
+* where the cascode window sits some 45 mV above fast cold's. The kit moves both resistors together,
+* and a crossed pair at typical (rsil at its high corner, rppd at its low one) moves the drop by 9 mV.
+* The sink is degenerated and VCP carries 50 pF because the multiplier's resistors and the core
+* noise copied by the sink would otherwise add about 0.35 fC to the HG noise. VCP still settles
+* within 1.9 us at every corner. Adjust the level with xrcp_ptat (about 75 mV per kOhm).
+xpcp cp_drain cp_gate VDD VDD sg13_lv_pmos w=384u l=0.5u ng=96 $ 96 cascode fingers at 0.4 uA, weak inversion
+xrcp_gate VDD cp_gate VSS rppd w=1u l=38.5u $ 10 kOhm, 34 uA
+xrcp_sil cp_gate cp_mid VSS rsil w=0.5u l=327u $ 4.5 kOhm, 0.45 Vsg that grows with temperature
+xrcp_ppd cp_mid cp_drain VSS rppd w=1u l=23.1u $ 6 kOhm, 0.6 Vsg
+xrcp_ptat cp_drain VCP VSS rsil w=0.5u l=18u $ 0.26 kOhm, level trim
+xncp VCP ngate cp_sink VSS sg13_lv_nmos w=540u l=1u ng=54 $ 76 uA with 84 mV of degeneration
+xrcp_sink cp_sink VSS VSS rsil w=0.5u l=80u $ 1.1 kOhm, cuts the copied core noise by about 3
+xccp VCP VSS cap_cmim w=183u l=183u $ 50 pF beside 16 pF of cascode gates
 
 * VCM
 * The shaper inputs rest at VCM and OUTN falls about 0.32 V below it at full scale, so VCM sits
