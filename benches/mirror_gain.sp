@@ -11,10 +11,9 @@
 vsupply vdd 0 {vdd}
 xdut vdd drain hg lg feed vcp mirror
 
-* VCP from a copy of the bias block's cascode replica and divider
-xrcp_top vdd cp_top 0 rsil w=2u l=2185u
-xpcp vcp vcp cp_top vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xrcp_bottom vcp 0 0 rsil w=2u l=3714u
+* VCP from the bias block's schematic, whose other lines are left open
+.include ../circuits/bias.sp
+xbias vdd 0 ibhg iblg vcm vg vbn vcn vcp dump bias
 
 * FEED into one finger cascode, as the trim's split units take it
 xfeed_cascode feed_out vcp feed vdd sg13_lv_pmos w=20u l=0.5u ng=5

@@ -7,10 +7,9 @@
 vsupply vdd 0 {vdd}
 xdut vdd feed lg dump vcp b0 b1 b2 b3 b4 b5 0 trim
 
-* VCP from a copy of the bias block's cascode replica and divider
-xrcp_top vdd cp_top 0 rsil w=2u l=2185u
-xpcp vcp vcp cp_top vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xrcp_bottom vcp 0 0 rsil w=2u l=3714u
+* VCP from the bias block's schematic, whose other lines are left open
+.include ../circuits/bias.sp
+xbias vdd 0 ibhg iblg vcm vg vbn vcn vcp bias_dump bias
 
 * FEED from five mirror fingers copying a reference group, which takes 5/760 of the conveyor's 100 uA at
 * rest and a 4 ns rise and 36 ns fall to 5/760 of its 2.6 mA peak
