@@ -13,7 +13,7 @@ with these four corners instead of the locked ones:
 | fastmos_slowrc_1p26V_m20C | ff | 1.26 | -20 | wcs |
 
 Every figure below is `signoff sim` on the schematic of every cell (the configuration has no layout keys), with
-the circuits and benches as committed beside this page. A row that
+the circuits and benches of commit 83a36b4, which added this table and still set VCP from a share of VDD. A row that
 is judged at typical alone (full scale at typical) is shown for reference only.
 
 | Block and bench | Figure | slow_1p26V_m20C | fast_1p14V_85C | slowmos_fastrc | fastmos_slowrc | Row |
@@ -29,14 +29,28 @@ is judged at typical alone (full scale at typical) is shown for reference only.
 | channel, `channel` | HG, LG full scale (V) | 0.280, 0.285 | 0.306, 0.311 | 0.309, 0.321 | 0.273, 0.280 | at least 0.25, met |
 | conveyor and mirror, `linearity` | lg_inl_pct_fs (%) | 0.45 | 1.17 | 0.59 | 0.97 | at most 1, **missed** at one |
 
-Three rows are missed at the crossings, all where fast MOS meet a high temperature or slow passives:
+Three rows were missed at the crossings, all where fast MOS meet a high temperature or slow passives:
 
-- The mirror's compression at fast_1p14V_85C (1.45%) and fastmos_slowrc (0.91%) is the VCP window that the locked
-  fast cold corner already misses (1.03%). The bias block sets VDD - VCP with a share of VDD, which is wrong for
-  fast parts (`doc/failures/mirror-cascode-window.md`).
-- The LG linearity at fast_1p14V_85C (1.17%) follows from the same compression at the 50 pC peak.
+- The mirror's compression at fast_1p14V_85C (1.45%) and fastmos_slowrc (0.91%) was the VCP window that the locked
+  fast cold corner also missed (1.03%), because the bias block then set VDD - VCP from a share of VDD.
+- The LG linearity at fast_1p14V_85C (1.17%) followed from the same compression at the 50 pC peak.
 - The conductance on the LG input at fast_1p14V_85C (1.01 uS) and on the HG input at slowmos_fastrc (0.58 uS) comes
   from hot leakage and the replica cascodes' output conductance in fast, hot silicon. It was not analysed further.
 
-None of these was mended here. They are listed in `signoff/pending` under `crossed_corners`, and the locked corners
-stay as they are.
+## After the new VCP generator
+
+VCP now comes from a Vsg multiplier of rsil and rppd fed from the core (the failure note on the mirror cascode
+window, third attempt). The benches that the old VCP had failed were run again at the two fast crossings, on the
+schematic, from the same kind of scratch configuration (`signoff sim ... --schematic`):
+
+| Block and bench | Figure | fast_1p14V_85C | fastmos_slowrc_1p26V_m20C | Row |
+|---|---|---|---|---|
+| mirror, `mirror_sweep` | compression_pct (%) | 0.548 | 0.178 | at most 0.2, **missed** at one |
+| conveyor and mirror, `linearity` | lg_inl_pct_fs (%) | 0.47 | 0.33 | at most 1, met |
+| conveyor and mirror, `linearity` | vcp_excursion_mv, hg_recovery_ns | 36, 164 | 31, 140 | printed |
+| replica and mirror, `conductance` | HG, LG (uS) | 0.69, 0.54 | not run | at most 0.5, **missed** |
+
+The linearity is mended at both crossings and the compression at fastmos_slowrc. Fast MOS at 85 C and 1.14 V still
+compresses 0.55%. Its cascode window was not swept, so we do not know yet whether any VCP holds the row there. Both
+inputs' leakage conductance is above the row as well. The other crossings were not run again. These misses are listed in `signoff/pending`
+under `crossed_corners`, and the locked corners stay as they are.
