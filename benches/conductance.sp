@@ -25,11 +25,11 @@ vhg hg 0 dc {rest_level} ac 1
 vlg lg 0 dc {rest_level} ac 0
 
 .control
-* The kit computes drain junctions when ad is left unset, and they must carry capacitance. The
-* mirror and the replica come from their extraction, so the trim's LG units stand for the schematic.
+* The kit computes drain junctions when ad is left unset, and they must carry capacitance. Every
+* cell on these inputs comes from its extraction, so the bias block's VCP sink stands for the schematics.
 op
-let trim_unit_cjd_ff = @n.xcore.xtrim.xlg5.nsg13_lv_pmos[cjd] * 1e15
-echo "trim_unit_cjd_ff = $&trim_unit_cjd_ff"
+let bias_sink_cjd_ff = @n.xcore.xbias.xncp.nsg13_lv_nmos[cjd] * 1e15
+echo "bias_sink_cjd_ff = $&bias_sink_cjd_ff"
 
 ac dec 1 1k 10meg
 let into = -vhg#branch

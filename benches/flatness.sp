@@ -16,7 +16,9 @@ rpmt anode 0 1meg
 rseries anode in 10
 
 * The LG peak at 0.2 pC is about 1.3 mV and the row is 4 uV on it, so tolerances are tight and the step fixed.
-.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
+* At this tolerance ngspice's gmin stepping fails by factors of 10 on the drawn core at code 32 and
+* falls back to a transient operating point. Factors of 3 complete.
+.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14 gminfactor=3
 .save v(outhg_p) v(outhg_n) v(outlg_p) v(outlg_n)
 
 .control

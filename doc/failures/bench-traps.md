@@ -18,3 +18,10 @@
   times cheaper at typical, but at slow_1p14V_m20C source stepping failed and ngspice fell back to a transient
   operating point without an error, with a conveyor node 0.7 mV away from the gmin-stepping solution. The trim
   bench keeps gmin stepping and fails a run whose log shows a transient operating point.
+
+**Flatness operating point at code 32.** Once the trim pins were static from the operating point, the flatness bench
+solved its operating point at code 32 instead of code 0. At its tolerance (reltol 1e-6) both gmin steppings and
+source stepping then failed on the drawn core at typical, and ngspice fell back to a transient operating point
+(signoff noted it). The same netlist at code 0, or with reltol 1e-5, converged by dynamic gmin stepping. The bench
+now steps gmin by factors of 3 (`gminfactor=3`), which completes. This is a numerical limit of the stepping at
+that tolerance, not a floating node, so the circuit was left as it is.
