@@ -5,8 +5,8 @@ The channel reads a photomultiplier anode and delivers each pulse on two differe
 charges up to 6.25 pC and a low-gain one for charges up to 50 pC. Both see the same anode current through one
 common-gate conveyor and one PMOS mirror, so the ratio of their gains is set by finger counts (380 against 47.5 of
 760) and held to 8.00 by a 6-bit trim. Every figure below says which run made it and whether it comes from the
-schematic, the model or an extracted layout. The conveyor, the mirror and the replica are drawn, and every bench
-simulates them from their extraction. The trim, the shapers and the bias are simulated from their schematics, and
+schematic, the model or an extracted layout. The conveyor, the mirror, the replica and the trim are drawn, and
+every bench simulates them from their extraction. The shapers and the bias are simulated from their schematics, and
 the model is not built yet.
 
 Operation
@@ -18,6 +18,11 @@ the total to HG at 1/2 and to LG at (45 + 5 code/64)/760, and the replica sinks 
 6.25 uA) off each shaper input, so each shaper sees the pulse alone. Each shaper is a fully differential transimpedance
 stage with 5 kOhm and 5 pF in each feedback path, so the differential output is the input current through a 25 ns
 time constant. It peaks about 35 ns after the pulse starts.
+
+Every cascode of the mirror and the trim has its gate at VCP. The bias block makes VDD - VCP from a Vsg multiplier
+of rsil and rppd fed by the core current, so that it follows the cascodes' own Vsg over process and temperature
+rather than the supply, and keeps the mirror's compression from rest to the 50 pC peak under 0.2% at every corner.
+VCP carries 50 pF, which holds it within 40 mV during an overload.
 
 The signal enters each shaper on one input only, so its common-mode part must leave through the feedback and either
 the inputs or the outputs have to move with it. We hold the inputs: the CMFB senses INP and INN against VCM
@@ -61,10 +66,10 @@ Results
 -------
 
 The table below holds every row of the specification and of the project's own configuration, per corner, from the
-``.ci/run`` of commit 9bbcba1 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica and the
-mirror simulated from their extraction and the rest from the schematic. The rows that are not met are listed in
-``signoff/pending`` with their reasons. The ratio flatness misses on the drawn core (0.412%) and is met on the
-schematic and on the first drawing of the mirror (0.051%), so it is the mirror's wiring that is still to be mended.
+``.ci/run`` of commit fb39203 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica, the
+mirror and the trim simulated from their extraction and the shapers and the bias from the schematic. Two rows are
+not met and are listed in ``signoff/pending`` with their reasons: the HG noise (3.27 fC against 3.0 at slow hot) and
+the model's agreement, because the model is not built yet.
 
 .. include:: results.rst
 
@@ -79,14 +84,15 @@ The plots come from the logs of the same run, by ``make plots``.
 Drawn core
 ----------
 
-The conveyor, the replica and the mirror are drawn by ``layout/core.py`` from the kit's PCells and signed off each
-in its own configuration (zero DRC errors, an LVS match and one row on the block, ``signoff/conveyor.toml``,
-``signoff/replica.toml`` and ``signoff/mirror.toml``). The mirror is one point-symmetric common-centroid array of
-five-finger units (152 diode, 76 HG, 9 LG and the trim's feed unit at the centre), each with its cascodes above it,
-dummies at both ends of every row and the LG input dummies in rows of their own. Magic extracts 3060 devices from it,
-and ``layout/merge.py`` merges the parallel fingers into 78 devices with every junction and wire capacitance kept, so
-that the channel benches run at the schematic's cost. The trim is not drawn yet. ``doc/layout.md`` describes the
-cells.
+The conveyor, the replica, the mirror and the trim are drawn by ``layout/core.py`` from the kit's PCells and signed
+off each in its own configuration (zero DRC errors, an LVS match and one row on the block, ``signoff/conveyor.toml``,
+``signoff/replica.toml``, ``signoff/mirror.toml`` and ``signoff/trim.toml``). The mirror is one point-symmetric
+common-centroid array of five-finger units (152 diode, 76 HG, 9 LG and the trim's feed unit at the centre), each with
+its cascodes above it, dummies at both ends of every row and the LG input dummies in rows of their own. The trim's
+split units are one row with each bit spread about the centre. Magic extracts one device per gate stripe (3060 in the
+mirror, 545 in the trim, 38 in the conveyor and 49 in the replica), and ``layout/merge.py`` merges the parallel
+fingers into 78, 85, 2 and 5 devices with every junction and wire capacitance kept, so that the channel benches run
+near the schematic's cost. ``doc/layout.md`` describes the cells.
 
 .. image:: plots/mirror_array.png
 
@@ -94,7 +100,7 @@ Design-review runs
 ------------------
 
 Each design-review case has a run that prints what it needs, beside the rows. These figures are from the same
-``.ci/run``, with the drawn conveyor, replica and mirror.
+``.ci/run``, with the drawn conveyor, replica, mirror and trim.
 
 .. list-table::
    :header-rows: 1
@@ -107,85 +113,86 @@ Each design-review case has a run that prints what it needs, beside the rows. Th
      - fast_1p26V_m20C
    * - least IN at the 50 pC peak (V)
      - ``linearity``
-     - 0.198
-     - 0.208
-     - 0.117
-     - 0.197
+     - 0.200
+     - 0.210
+     - 0.120
+     - 0.199
    * - least DRAIN at the 50 pC peak (V)
      - ``linearity``
-     - 0.659
-     - 0.554
-     - 0.524
-     - 0.763
+     - 0.657
+     - 0.567
+     - 0.542
+     - 0.758
    * - least Vds of the conveyor sink (V)
      - ``linearity``
-     - 0.106
-     - 0.107
-     - 0.053
-     - 0.111
+     - 0.108
+     - 0.109
+     - 0.054
+     - 0.114
    * - least Vsd of the LG finger (V)
      - ``linearity``
-     - 0.138
-     - 0.107
-     - 0.087
-     - 0.195
+     - 0.210
+     - 0.209
+     - 0.235
+     - 0.202
    * - least Vsd of the LG cascode (V)
      - ``linearity``
-     - 0.138
-     - 0.132
-     - 0.141
-     - 0.144
+     - 0.195
+     - 0.146
+     - 0.145
+     - 0.250
    * - HG peak at 50 pC, saturated (V)
      - ``linearity``
-     - 0.710
-     - 0.681
-     - 0.661
-     - 0.730
+     - 0.712
+     - 0.686
+     - 0.669
+     - 0.732
    * - VCP excursion during the 50 pC pulse (mV)
      - ``linearity``
-     - 165
-     - 161
-     - 167
-     - 150
+     - 38
+     - 34
+     - 40
+     - 40
    * - HG back within 1% of full scale after 50 pC (ns)
      - ``linearity``
-     - 197
-     - 203
      - 154
-     - 168
+     - 231
+     - 165
+     - 98
    * - HG and LG input capacitance at 1 MHz (pF)
      - ``conductance``
-     - 1.90, 1.62
-     - 1.94, 1.66
-     - 1.84, 1.64
-     - 1.89, 1.60
+     - 1.74, 1.66
+     - 1.80, 1.70
+     - 1.75, 1.68
+     - 1.71, 1.63
    * - CM loop gain at 10 Hz and at 5 MHz, HG shaper (dB)
      - ``stability``
-     - 21.4, 14.4
-     - 20.4, 12.2
+     - 21.4, 14.5
+     - 20.4, 12.3
      - 21.1, 14.4
-     - 22.2, 16.1
+     - 22.3, 16.2
 
-At slow cold the conveyor sink is left with 53 mV at the 50 pC peak and the LG fingers with 87 mV, so both leave
-saturation for a few nanoseconds. The LG linearity row still holds there (0.27% of full scale), but this is where the
-headroom of the plan is thinnest. After an HG overload (50 pC) VCP moves by up to 167 mV and HG needs up to 203 ns
-to come back within 1% of its full scale, which the blocks that follow must allow for. No clamp limits the HG input
-yet (design-review case DR-21).
+At slow cold the conveyor sink is left with 54 mV at the 50 pC peak, so it leaves saturation for a few nanoseconds.
+The LG linearity row still holds there (0.22% of full scale), but this is where the headroom of the plan is thinnest.
+After an HG overload (50 pC) VCP moves by up to 40 mV and HG needs up to 231 ns (slow hot) to come back within 1% of
+its full scale, which the blocks that follow must allow for. No clamp limits the HG input yet (design-review case
+DR-21).
 
-The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot and gives 3.33 fC on the drawn core
+The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot and gives 3.27 fC on the drawn core
 in the same run. Its largest single sources, referred to the input, are the HG shaper's CM sense load ``xmpa``
-(0.98 fC), its CM error output ``xmpc`` (0.70 fC) and each feedback resistor (0.63 fC). The drawn mirror adds about
+(0.92 fC), its CM error output ``xmpc`` (0.66 fC) and each feedback resistor (0.63 fC). The drawn mirror adds about
 1 pF to the HG input and none to HGN, so more of the CM feedback's noise turns into signal than on the schematic,
-which gives 2.91 fC (``doc/noise-sweep.md``). The mirror's own noise is spread over its 78 merged devices there.
+which gave 2.91 fC before the VCP generator (``doc/noise-sweep.md``). The mirror's own noise is spread over its 78
+merged devices there.
 
 The trim bench chooses the code at typical with the run's own mismatch draw, by a typical header made from the
 corner's header with its seed line kept. ``tests/test_seed.py`` checks that this keeps the draw: it runs ngspice on
 three devices under a slow-hot mismatch header and under the typical header made from it, compares each device's
 ``delvto`` and ``factuo`` (equal), and checks that another seed gives another draw. In the whole run the untrimmed
-error at typical printed by the typical-corner samples equals the one that the other corners' samples computed at
-typical to within 0.0001%, sample by sample (0.52112% and 0.52108% for sample 1; the slot of code 32 differs
-between the two transients).
+error at typical printed by the typical-corner samples equals, to the last printed digit, the one that the other
+corners' samples computed at typical for the same sample (-0.25530% for sample 1).
 
 The trim bench prints, for each sample, the code chosen at typical, the untrimmed and trimmed error at typical and
 the same at the corner (``command.log`` of each run). Every drain junction carries capacitance in the operating
-point (``conductance`` bench, checked on a trim unit now that the mirror and the replica come from their extraction).
+point (``conductance`` bench, checked on the bias block's VCP sink now that every cell on the shaper inputs comes
+from its extraction).

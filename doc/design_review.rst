@@ -98,31 +98,32 @@ what the case would have cost.
      - Trimmed ratio at slow hot, -0.58% on one sample of forty.
      - blocks a row
      - DR-12 removed the HG shaper's dynamic compression at slow hot. Worst sample of forty -0.18 to +0.34% on
-       the schematic and +0.38% (slow cold) on the drawn conveyor, replica and mirror.
+       the schematic and -0.19 to +0.37% (worst at slow cold) on the drawn conveyor, replica, mirror and trim.
      - ``trim`` bench, ten samples at every corner, on the schematic and on the extracted core.
    * - DR-14
      - HG noise 3.62 fC at slow hot. The mirror gave 6.3 of 13.1 fC^2 and follows the standing current.
      - blocks a row
      - Standing current halved to 100 uA, the shaper's bias lines (IBIAS, vbp, vtail) filtered by rsil and
        cap_cmim, and the CM sense degeneration halved. The sweep of standing current and finger size is in
-       ``doc/noise-sweep.md``. 2.91 fC on the schematic, 3.33 fC on the drawn core, which stays pending.
+       ``doc/noise-sweep.md``. 2.91 fC on the schematic, 3.27 fC on the drawn core, which stays pending.
      - ``noise`` bench at slow hot, printing the largest sources.
    * - DR-15
      - HG full scale at typical 0.2834 V against 0.28 V, and 0.2775 V with every mirror finger as its own
        device.
      - blocks a row on the extracted core
      - DR-12 returned the charge that the input nodes took. The mirror keeps its 2u/1u fingers for matching.
-       0.290 V on the schematic and 0.287 V on the drawn core at typical.
+       0.290 V on the schematic and 0.291 V on the drawn core at typical.
      - ``channel`` bench at typical, on the schematic and with the drawn cells.
    * - DR-16
      - Magic extracts every gate stripe: the drawn mirror alone has 3060 devices against 8 schematic
        instances, and a whole-channel run on such a netlist takes many times the schematic's CPU.
      - blocks the CI time
      - ``layout/merge.py`` merges the parallel fingers of Magic's netlist, keeping every junction and wire
-       capacitance, and the mirror is signed off on that netlist (``extracted``). The trim bench steps at 1 ns
-       instead of 0.1 ns and reuses its verify readings at typical.
-     - ``signoff/mirror.toml`` (LVS of the merged netlist); the trim bench prints ``trim_seconds``; the README
-       records the CI time.
+       capacitance, and every drawn cell is simulated from that netlist (``extracted``). The trim bench steps at
+       1 ns instead of 0.1 ns, reuses its verify readings at typical, runs its search and verify in one ngspice
+       process and settles for shorter times, where each change moved no ratio by more than 0.02%.
+     - ``signoff/mirror.toml`` (LVS of the merged netlist); the trim bench prints ``trim_seconds`` and
+       ``trim_cpu_seconds``; the README records the CI time (11 minutes for the ``.ci/run`` of fb39203).
    * - DR-17
      - LVS is judged per listed cell, so the trim's five feed fingers could not sit in the mirror's array while
        they belonged to the trim cell.
@@ -144,7 +145,8 @@ what the case would have cost.
      - reliability for the user
      - The trim's cascode gates float while a supply is stepped from zero, so each gets a long-channel
        bleeder to VCP. PSP devices of several hundred fingers stall gmin stepping, so the mirror is written as
-       parallel devices of at most 38 fingers, and so is its merged extraction.
+       parallel devices of at most 38 fingers, and so is its merged extraction. The flatness bench, whose
+       operating point is solved at code 32 and reltol 1e-6, steps gmin by factors of 3.
      - The whole run, with no transient-fallback note (``doc/failures/channel-operating-point.md``).
    * - DR-20
      - Start-up was judged on the core current alone, and VCP settled in 3.3 us at slow hot.
@@ -156,8 +158,10 @@ what the case would have cost.
    * - DR-21
      - At 50 pC the HG input rises, the HG mirror cascodes leave saturation and lift VCP, and HG recovers late.
      - eats the linearity margin, user-visible
-     - Not fixed yet. An input clamp needs a trigger that the LG full-scale pulse does not trip, because at slow
-       hot the HG input has only about 70 mV above VCM before the mirror cascodes leave saturation.
+     - Partly. The VCP generator of DR-24 carries 50 pF, so VCP now moves by 34 to 40 mV instead of 150 to
+       167 mV, but HG still needs 98 to 231 ns. An input clamp needs a trigger that the LG full-scale pulse does
+       not trip, because at slow hot the HG input has only about 70 mV above VCM before the mirror cascodes leave
+       saturation.
      - ``linearity`` bench prints ``vcp_excursion_mv`` and ``hg_recovery_ns``; the case is listed in
        ``signoff/pending``.
    * - DR-22
@@ -167,6 +171,24 @@ what the case would have cost.
        carrying the swing), and the loop now holds the inputs. Its gain is 20 to 22 dB at 10 Hz and 12 to
        16 dB at 5 MHz.
      - ``stability`` bench prints the CM loop gain at 10 Hz and 5 MHz for both shapers.
+   * - DR-23
+     - Ratio flatness 0.41% on the drawn core (0.58% with the drawn trim) against 0.3%. The bench fixture raised
+       the trim pins 10 ns into the run, so the 0.2 pC pulse sat on a baseline still settling, and the LG track
+       ran beside VCP, which dips 1 to 14 mV with each pulse: LG took 50 fF of it against HG's 140 fF, out of
+       proportion to their fingers.
+     - blocks a row on the extracted core
+     - The trim pins are static from the operating point on, and the HG and LG tracks of the mirror changed
+       places, so LG now couples 9.6 fF to VCP and HG 454 fF. 0.141% on the drawn core.
+     - ``flatness`` bench at typical on the extracted core; the runs on copies of the merged netlist are in the
+       failure note on the mirror array.
+   * - DR-24
+     - Mirror compression 1.03% at fast cold against the project's 0.2%. VDD - VCP came from a share of VDD,
+       which left fast parts outside the cascode window at rest.
+     - eats the linearity margin
+     - VCP from a Vsg multiplier of rsil and rppd fed from the core, 50 pF on VCP. The compression is 0.05 to
+       0.18%, and the LG linearity at fast cold went from 0.60 to 0.38%.
+     - ``mirror_sweep`` bench, own row ``mirror_compression``, every corner; the windows and three attempts are
+       in the failure note on the mirror cascode window.
 
-DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one and DR-12 to DR-22 from the review of the first build. Each was entered here after the
+DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, and DR-23 and DR-24 from the runs of the drawn core. Each was entered here after the
 shortest run that shows it, where its part exists.
