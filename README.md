@@ -26,46 +26,46 @@ and carries no clocked logic: the trim code is six static pins.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 9bbcba1 on a clean clone (the whole `signoff run` of every
-configuration, which ended in SIGNOFF OPEN for `frontend` and SIGNOFF PASS for `conveyor`, `mirror` and `replica`).
-The conveyor, the replica and the mirror are simulated from their extraction (the mirror from its merged netlist),
-and the trim, the shapers and the bias from their schematics. `doc/results.rst` holds each corner of that run. No
-figure comes from the model, which is not built yet. Worst means the worst corner or sample of the row.
+Every figure below is from the `.ci/run` of commit fb39203 on a clean clone (the whole `signoff run` of every
+configuration, which ended in SIGNOFF OPEN for `frontend` and SIGNOFF PASS for `conveyor`, `mirror`, `replica` and
+`trim`). The conveyor, the replica, the mirror and the trim are simulated from their extraction (Magic's netlists
+with parallel fingers merged), and the shapers and the bias from their schematics. `doc/results.rst` holds each
+corner of that run. No figure comes from the model, which is not built yet. Worst means the worst corner or sample
+of the row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| HG full scale at 6.25 pC and LG at 50 pC, typical | 0.28 to 0.44 V | 0.287 V (HG) | typ_1p20V_27C | met |
-| the same, every corner | 0.25 to 0.48 V | 0.262 V (HG) | fast_1p26V_m20C | met |
-| ratio after trim, 10 samples a corner | within 0.5% | +0.380% | slow_1p14V_m20C | met |
-| ratio before trim (stretch, reported) | none | -0.53 to +1.01% | all | printed |
-| ratio flatness, 0.2 to 5 pC | 0.3% | 0.412% | typ_1p20V_27C | pending |
-| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.60% | fast_1p26V_m20C | met |
-| HG noise, estimated from .noise | 3 fC | 3.33 fC | slow_1p14V_85C | pending |
-| HG noise, stretch | 1.5 fC | 3.33 fC | slow_1p14V_85C | printed |
-| differential phase margin, both shapers in place | 60 deg | 74.5 deg | fast_1p26V_m20C | met |
-| common-mode phase margin, both shapers in place | 55 deg | 63.4 deg | fast_1p26V_m20C | met |
-| bias start-up from a 1 us supply ramp, every bias line and both outputs | 2 us | 1.93 us | slow_1p14V_85C | met |
-| power at rest | 6.5 mW | 3.82 mW | typ_1p20V_27C | met |
+| HG full scale at 6.25 pC and LG at 50 pC, typical | 0.28 to 0.44 V | 0.291 V (HG) | typ_1p20V_27C | met |
+| the same, every corner | 0.25 to 0.48 V | 0.268 V (HG) | fast_1p26V_m20C | met |
+| ratio after trim, 10 samples a corner | within 0.5% | +0.368% | slow_1p14V_m20C | met |
+| ratio before trim (stretch, reported) | none | -0.60 to +1.18% | all | printed |
+| ratio flatness, 0.2 to 5 pC | 0.3% | 0.141% | typ_1p20V_27C | met |
+| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.38% | fast_1p26V_m20C | met |
+| HG noise, estimated from .noise | 3 fC | 3.27 fC | slow_1p14V_85C | pending |
+| HG noise, stretch | 1.5 fC | 3.27 fC | slow_1p14V_85C | printed |
+| differential phase margin, both shapers in place | 60 deg | 74.6 deg | fast_1p26V_m20C | met |
+| common-mode phase margin, both shapers in place | 55 deg | 63.5 deg | fast_1p26V_m20C | met |
+| bias start-up from a 1 us supply ramp, every bias line and both outputs | 2 us | 1.89 us | slow_1p14V_85C | met |
+| power at rest | 6.5 mW | 3.84 mW | typ_1p20V_27C | met |
 | model against transistors, LG peak | 2% | none | | pending, model not built |
 
-Earlier `signoff sim` runs of this revision, on the same circuits, help to place the misses: with every cell from
-its schematic the trimmed ratio was -0.18 to +0.34%; with the mirror from its schematic and the conveyor and replica
-extracted the HG noise was 2.91 fC; and with the first drawing of the mirror extracted the ratio flatness was 0.051%
-(`doc/failures/mirror-layout.md`).
+With the mirror from its schematic (and the earlier VCP divider) the HG noise was 2.91 fC, so the drawn mirror's
+wiring on the HG input costs about 0.35 fC (`doc/noise-sweep.md`).
 
 The project's own rows keep the design-review cases (see `doc/design_review.rst`).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| trim span, code 0 and code 63 against 32 | beyond -5% and +5% | -5.27% and +5.10% | all | met |
-| code 31 to 32 step at the peak of 4 pC | 0.12 to 0.21% | 0.141 to 0.169% | all | met |
-| 0.2 pC ratio at ten times tighter tolerance | 0.03% | 0.0008% | typ_1p20V_27C | met |
-| 1 pF on either shaper input, untrimmed ratio shift | 0.5% | 0.515% | slow_1p14V_85C | pending |
-| mirror compression, rest to the 50 pC peak | 0.2% | 1.03% | fast_1p26V_m20C | pending |
-| conductance on a shaper input | 0.5 uS | 0.472 uS (HG) | fast_1p26V_m20C | met |
-| drawn conveyor, sink current against 100 uA | within 5% | see `doc/layout.md` | all | met |
-| drawn replica, sink currents against 50 and 6.25 uA | within 10% | see `doc/layout.md` | all | met |
-| drawn mirror, HG over LG gain drift, rest to peak | within 0.1% | see `doc/layout.md` | all | met |
+| trim span, code 0 and code 63 against 32 | beyond -5% and +5% | -5.27% and +5.09% | slow_1p14V_m20C | met |
+| code 31 to 32 step at the peak of 4 pC | 0.12 to 0.21% | 0.146 to 0.165% | all | met |
+| 0.2 pC ratio at ten times tighter tolerance | 0.03% | 0.0006% | typ_1p20V_27C | met |
+| 1 pF on either shaper input, untrimmed ratio shift | 0.5% | 0.481% | slow_1p14V_85C | met |
+| mirror compression, rest to the 50 pC peak | 0.2% | 0.178% | slow_1p14V_85C | met |
+| conductance on a shaper input | 0.5 uS | 0.455 uS (HG) | fast_1p26V_m20C | met |
+| drawn conveyor, sink current against 100 uA | within 5% | -3.24% | all | met |
+| drawn replica, sink currents against 50 and 6.25 uA | within 10% | -5.26% (HG) | all | met |
+| drawn mirror, HG over LG gain drift, rest to peak | within 0.1% | under 0.0001% | all | met |
+| drawn trim, LG share of a FEED pulse's charge against the code | within 0.5 LSB | -0.019 LSB | all | met |
 
 The plots in `doc/plots/` are made by `make plots` (`python/frontend/plots.py`) from the logs of that run, and the
 mirror's picture by `make layout-picture`.
@@ -83,11 +83,11 @@ ends in SIGNOFF OPEN, which is not a sign-off: every item that fails stands in `
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
-The `.ci/run` of commit 9bbcba1 took 21.6 minutes of wall time on 8 cores (137 minutes of processor time), on a
-clean clone with an empty HOME, nearly all of it in `signoff run signoff/frontend.toml` (its rows took 18 minutes).
-The trim bench is the longest: each of its 40 runs takes two or three ngspice processes and printed `trim_seconds`
-of up to about 3 minutes with eight runs in parallel. A machine twice as slow would take over 40 minutes, beyond the
-30 minutes that CI aims at, so the CI time is still open.
+The `.ci/run` of commit fb39203 took 11.0 minutes of wall time on 8 cores, on a clean clone with an empty HOME
+(processor time was not recorded). Most of it is `signoff run signoff/frontend.toml`, whose rows took 9.0 minutes.
+The trim bench is the longest: each of its 40 runs takes one ngspice process at the typical corner and two at the
+others, and printed `trim_seconds` of up to 45 s with eight runs in parallel. A machine twice as slow would take
+about 22 minutes, inside the 30 minutes that CI aims at.
 
 ## Layout of the repository
 
@@ -95,7 +95,7 @@ of up to about 3 minutes with eight runs in parallel. A machine twice as slow wo
 |---|---|
 | `circuits/` | one block a file: `conveyor`, `mirror`, `trim`, `replica`, `shaper_amp`, `bias`, and the parents `shaper` (feedback around the amplifier) and `channel` |
 | `benches/` | plain ngspice decks, one per analysis, printing `name = number` |
-| `layout/` | `core.py`, the klayout.db script that draws the conveyor, the replica and the mirror into `build/layout/`; `merge.py`, which merges the parallel fingers of Magic's mirror netlist into `build/merged/`; `magic.toml`, the configuration that makes that netlist; `wirecap.py`, the wire capacitance per net |
+| `layout/` | `core.py`, the klayout.db script that draws the conveyor, the replica, the mirror and the trim into `build/layout/`; `merge.py`, which merges the parallel fingers of Magic's netlists into `build/merged/`; `magic.toml`, the configuration that makes those netlists; `wirecap.py`, the wire capacitance per net |
 | `python/frontend/` | measurements, the production trim procedure, the trim bench command and the bench post-processing |
 | `signoff/` | `frontend.limits.toml` (the specification's rows, an exact copy of the locked file), `frontend.toml` (cells, benches, the project's own rows, faults), one configuration of kind analog for each drawn cell, and `pending` |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -105,7 +105,8 @@ of up to about 3 minutes with eight runs in parallel. A machine twice as slow wo
 
 ## Open items
 
-Everything in `signoff/pending` is measured and printed at every run but not met yet, or not built yet. The trim is
-not drawn, and the Python model, the model bench and the circuit fault that moves a figure of the model are not
-built yet. The HG overload case of the design review (DR-21) has no fix yet, and three rows miss at crossings of the
-corners that the locked corners do not hold (`doc/crossed-corners.md`).
+Everything in `signoff/pending` is measured and printed at every run but not met yet, or not built yet. The HG noise
+misses by 0.27 fC at slow hot after three recorded attempts on the mirror and one on the shaper. The Python model, the
+model bench and the circuit fault that moves a figure of the model are not built yet. The HG overload case of the
+design review (DR-21) has no clamp yet, and the mirror compression and the input conductance miss at crossings of the corners that the locked corners do not
+hold (`doc/crossed-corners.md`).
