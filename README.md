@@ -106,7 +106,7 @@ about 22 minutes, inside the 30 minutes that CI aims at.
 ## Open items
 
 Everything in `signoff/pending` is measured and printed at every run but not met yet, or not built yet. The HG noise
-misses by 0.27 fC at slow hot after three recorded attempts on the mirror and one on the shaper. The Python model, the
-model bench and the circuit fault that moves a figure of the model are not built yet. The HG overload case of the
-design review (DR-21) has no clamp yet, and the mirror compression and the input conductance miss at crossings of the corners that the locked corners do not
-hold (`doc/crossed-corners.md`).
+misses by 0.27 fC at slow hot after three recorded attempts on the mirror and one on the shaper. The Python model,
+the model bench and the circuit fault that moves a figure of the model are not built yet. The HG overload case of
+the design review (DR-21) has no clamp yet, and the mirror compression and the input conductance miss at crossings
+of the corners that the locked corners do not hold (`doc/crossed-corners.md`).

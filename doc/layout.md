@@ -217,8 +217,8 @@ fingers and the series segments before it compares them with the schematic.
 
 | Cell | Schematic instances | Extracted devices | Of which MOS | Of which rsil | Area (um2) |
 |---|---|---|---|---|---|
-| conveyor | 3 | 32 | 30 | 2 | 1716 |
-| replica | 7 | 46 | 26 | 20 | 7016 |
+| conveyor | 3 | 38 | 36 | 2 | 2343 |
+| replica | 7 | 49 | 29 | 20 | 7016 |
 | mirror | 8 | 3060 | 3060 | 0 | 32025 |
 | trim | 85 | 545 | 545 | 0 | 12659 |
 
@@ -237,6 +237,10 @@ The trim's 545 devices are its 127 split units, the four end dummies, 126 finger
 pass device and bleeder, 12 pull-ups and 24 buffer devices. The same `make layout` merges them into
 `build/merged/trim.spice` with 85 devices, one for each line of the schematic, and keeps its 1244 fF of wire
 capacitance. Both `signoff/trim.toml` and the models configuration use it.
+
+The conveyor and the replica go through the same merge, to 2 and 5 MOS devices with their rsil segments and wire
+capacitance left as extracted, and the models configuration simulates those netlists too. Their own configurations
+judge Magic's netlist as written, which is small enough.
 
 Each resistor body is also left as a floating node with its own capacitance (`Rfloat` lines in the netlist), which
 is harmless.
