@@ -256,9 +256,11 @@ at 12.5 uA, as the bias does, and VG or VCN from a copy of the bias block's own 
 | conveyor_sink_current (%, against 100 uA) | -5 to 5 | -1.35 | 0.02 | -3.24 | -2.76 |
 | replica_sink_currents, HG (%, against 50 uA) | -10 to 10 | -3.87 | -2.47 | -5.25 | -5.26 |
 | replica_sink_currents, LG (%, against 6.25 uA) | -10 to 10 | -1.82 | 1.15 | -3.85 | -3.71 |
-| mirror_ratio_drift (%) | -0.1 to 0.1 | -1.1e-8 | -4.0e-9 | -7.4e-9 | -2.0e-8 |
+| mirror_ratio_drift (%) | -0.1 to 0.1 | -1.0e-8 | -4.0e-9 | -7.2e-9 | -1.8e-8 |
+| trim_share_error (LSB, codes 63, 32, 0) | -0.5 to 0.5 | -0.013 to 0.006 | -0.019 to 0.008 | -0.009 to 0.004 | -0.010 to 0.004 |
 
-These are from the `.ci/run` of commit 9bbcba1, each on its cell's extraction. What the replica leaves of the
+These are from the `.ci/run` of commit fb39203, each on its cell's extraction (the mirror and trim benches take VCP
+from the bias block's schematic). What the replica leaves of the
 mirrored standing current is the pedestal at each shaper output, and 10% of the HG sink is 25 mV there, under a
 tenth of full scale, which sets the replica's limits.
 
