@@ -21,6 +21,9 @@ rseries anode in 10
 noise v(outhg_p,outhg_n) ipmt dec 20 1k 10g 1
 print all
 set output_noise = "$&onoise_total"
+setplot noise1
+print onoise_spectrum
+setplot noise2
 echo "noise_band_low_hz = 1e3"
 echo "noise_band_high_hz = 1e10"
 

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .measure import line_fit, read_values
+from .measure import NUMBER, line_fit, read_values
 
 CORNERS = ["typ_1p20V_27C", "slow_1p14V_85C", "slow_1p14V_m20C", "fast_1p26V_m20C"]
 
@@ -71,12 +71,72 @@ def trim(spec, out):
     figure.savefig(out / "ratio_trim.png")
 
 
+def gains(spec, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, colour in zip(CORNERS, ["tab:blue", "tab:orange", "tab:green", "tab:red"]):
+        log = spec / "linearity" / corner / "run.log"
+        if log.exists():
+            charges, high, low = peaks(log, 8)
+            axes.loglog(charges, high, marker="o", color=colour, label=f"HG {corner}")
+            axes.loglog(charges, low, marker="s", linestyle="--", color=colour, label=f"LG {corner}")
+    axes.set_xlabel("anode charge (pC)")
+    axes.set_ylabel("differential output peak (V)")
+    axes.set_title("Peaks against charge, linearity bench\ndrawn conveyor, replica, mirror and trim", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "peaks.png")
+
+
+def trim_steps(spec, out, run="typ_1p20V_27C_sample_1"):
+    text = (spec / "trim" / run / "command.log").read_text()
+    readings = {int(code): float(ratio) for code, ratio in re.findall(r"(?m)^typ_ratio_code_(\d+) = (\S+)$", text)}
+    chosen = read_values(text, ["code"])["code"]
+    if len(readings) < 3:
+        raise ValueError(f"{run}: the trim bench printed fewer than three readings")
+    search = sorted(readings)[:1] + sorted(readings)[-1:]
+    codes = np.arange(64)
+    slope = (1 / readings[search[1]] - 1 / readings[search[0]]) / (search[1] - search[0])
+    line = 1 / (1 / readings[search[0]] + slope * (codes - search[0]))
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(codes, line, color="grey", linewidth=1, label="line through the search codes")
+    axes.plot(list(readings), list(readings.values()), "o", label="readings")
+    axes.plot([chosen], [readings[int(chosen)]], "o", markersize=10, fillstyle="none", color="tab:red", label=f"code {int(chosen)} kept")
+    axes.axhline(8.0, color="tab:green", linestyle="--", linewidth=1)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("HG/LG slope ratio")
+    axes.set_title(f"Trim procedure, {run.replace('_sample_', ' sample ')}, trim bench\ndrawn conveyor, replica, mirror and trim", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "trim_steps.png")
+
+
+def noise_spectrum(spec, out, corner="slow_1p14V_85C"):
+    text = (spec / "noise" / corner / "run.log").read_text()
+    rows = re.findall(rf"(?m)^\d+\s+({NUMBER})\s+({NUMBER})\s*$", text.split("onoise_spectrum", 1)[1])
+    if not rows:
+        raise ValueError(f"{corner}: the noise log holds no spectrum")
+    frequency, density = (np.array([float(row[k]) for row in rows]) for k in (0, 1))
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.loglog(frequency, density * 1e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("HG output noise (nV/rtHz)")
+    axes.set_title(f"HG output noise density at {corner}, noise bench\ndrawn conveyor, replica, mirror and trim", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "noise_spectrum.png")
+
+
 def main(build, out):
     spec, out = Path(build) / "spec", Path(out)
     out.mkdir(parents=True, exist_ok=True)
     linearity(spec, out)
     flatness(spec, out)
     trim(spec, out)
+    gains(spec, out)
+    trim_steps(spec, out)
+    noise_spectrum(spec, out)
 
 
 if __name__ == "__main__":
