@@ -34,7 +34,10 @@ VCM at rest by half the differential output, so it must accept a common mode fro
 The trim step is 5/64 of a finger over 47.5, or 0.164% of the LG gain. Code 32 is the nominal ratio, and codes 0 and
 63 reach -5.26% and +5.10%. The production procedure injects 0.5 pC and 4 pC at codes 16 and 48, solves for the code
 at which the slope ratio is 8.00 (the inverse ratio is linear in the code), verifies that code and its two neighbours
-and keeps the best. On a tester each reading is the mean of 256 pulses.
+and keeps the best. On a tester each reading is the mean of 256 pulses. The channel has no clocked logic: the trim
+bits are static pins and the procedure is Python on the tester, so there is no logic bench, flow or logic fault.
+
+.. image:: plots/trim_steps.png
 
 Pins
 ----
@@ -78,6 +81,10 @@ the model's agreement, because the model is not built yet.
 .. image:: plots/ratio_flatness.png
 
 .. image:: plots/lg_linearity.png
+
+.. image:: plots/peaks.png
+
+.. image:: plots/noise_spectrum.png
 
 The plots come from the logs of the same run, by ``make plots``.
 
