@@ -38,4 +38,16 @@ echo "lg_pedestal_v = $&lg_base"
 echo "hg_peak_time_ns = $&hg_peak_ns"
 echo "fullscale_v = $&hg_fullscale"
 echo "fullscale_v = $&lg_fullscale"
+
+* both full-scale pulses every 5 ns for the datasheet, as plain lines
+let step = 0
+while step < 34
+  let at_hg = 280n + step * 5n
+  let at_lg = 980n + step * 5n
+  meas tran wave_hg find hg at=$&at_hg
+  meas tran wave_lg find lg at=$&at_lg
+  let offset_ns = step * 5 - 20
+  echo "wave $&offset_ns $&wave_hg $&wave_lg"
+  let step = step + 1
+end
 .endc

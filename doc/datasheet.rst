@@ -84,6 +84,8 @@ the model's agreement, because the model is not built yet.
 
 .. image:: plots/peaks.png
 
+.. image:: plots/pulses.png
+
 .. image:: plots/noise_spectrum.png
 
 The plots come from the logs of the same run, by ``make plots``.

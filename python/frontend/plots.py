@@ -128,6 +128,24 @@ def noise_spectrum(spec, out, corner="slow_1p14V_85C"):
     figure.savefig(out / "noise_spectrum.png")
 
 
+def pulses(spec, out, corner="typ_1p20V_27C"):
+    text = (spec / "channel" / corner / "run.log").read_text()
+    rows = re.findall(rf"(?m)^wave ({NUMBER}) ({NUMBER}) ({NUMBER})$", text)
+    if not rows:
+        raise ValueError(f"{corner}: the channel log holds no pulse samples")
+    offset, high, low = (np.array([float(row[k]) for row in rows]) for k in range(3))
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(offset, high, marker=".", label="HG, 6.25 pC")
+    axes.plot(offset, low, marker=".", label="LG, 50 pC")
+    axes.set_xlabel("time from the pulse start (ns)")
+    axes.set_ylabel("differential output (V)")
+    axes.set_title(f"Full-scale pulse at each gain, {corner}, channel bench\ndrawn conveyor, replica, mirror and trim", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "pulses.png")
+
+
 def main(build, out):
     spec, out = Path(build) / "spec", Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -137,6 +155,7 @@ def main(build, out):
     gains(spec, out)
     trim_steps(spec, out)
     noise_spectrum(spec, out)
+    pulses(spec, out)
 
 
 if __name__ == "__main__":
