@@ -7,6 +7,7 @@ compression. The shaper is 5 kOhm || 5 pF times its closed-loop factor, clipped 
 """
 
 import dataclasses
+import functools
 import math
 
 import numpy as np
@@ -58,10 +59,14 @@ class Table:
 
     def integral(self, start, end):
         """Integral of the quantity over current from start to end, exact for the linear interpolation."""
-        cumulative = np.concatenate([[0.0], np.cumsum(np.diff(self.current) * (self.value[1:] + self.value[:-1]) / 2)])
-        return self._primitive(end, cumulative) - self._primitive(start, cumulative)
+        return self._primitive(end) - self._primitive(start)
 
-    def _primitive(self, current, cumulative):
+    @functools.cached_property
+    def _cumulative(self):
+        return np.concatenate([[0.0], np.cumsum(np.diff(self.current) * (self.value[1:] + self.value[:-1]) / 2)])
+
+    def _primitive(self, current):
+        cumulative = self._cumulative
         current = np.asarray(current, dtype=float)
         below, above = current < self.current[0], current > self.current[-1]
         inner = np.clip(current, self.current[0], self.current[-1])
@@ -174,6 +179,13 @@ def single_pole(time, current, time_constant):
     return output
 
 
+def _resolved(poles, step, what):
+    """Refuse poles that the fixed step of fourth-order Runge-Kutta cannot follow (|p| step under 2)."""
+    fastest = float(np.max(np.abs(poles)))
+    if not math.isfinite(fastest) or fastest * step >= 2:
+        raise ModelError(f"{what} has a pole at {fastest:.3g} rad/s, too fast for the {step:g} s step")
+
+
 def second_order(time, drive, charge, second):
     """y + a(y) y' + b(y) y'' = drive, written so that charge is kept: q' = drive - y and y' = (q - A(y)) / b(y),
     where A is the integral of a over y, so the output carries exactly the input's charge. Fourth-order Runge-Kutta."""
@@ -207,6 +219,8 @@ def conveyor(time, pmt, parameters):
 
 def mirror(time, drain, rest, output, code=MID_CODE, mismatch=0.0, gain="lg"):
     """Copy current above rest into the shaper: the second-order section, then the DC transfer scaled by the code."""
+    first, second = output.first(output.first.current), output.second(output.first.current)
+    _resolved([np.roots([b, a, 1]) for a, b in zip(first, second)], STEP_S, f"the {gain} mirror")
     settled = second_order(time, drain, lambda current: output.first.integral(rest, rest + current),
                            lambda current: output.second(rest + current))
     scale = copy_fingers(gain, code, mismatch) / output.fingers
@@ -219,6 +233,7 @@ def linear_section(time, drive, numerator, denominator):
     order = len(denominator) - 1
     if order < 1 or len(numerator) > order or denominator[-1] == 0:
         raise ModelError("a section needs more poles than zeros")
+    _resolved(np.roots(denominator[::-1]), time[1] - time[0], "a linear section")
     feedback = denominator[:-1] / denominator[-1]
     weights = np.zeros(order)
     weights[:len(numerator)] = numerator / denominator[-1]
@@ -277,7 +292,10 @@ def waveforms(charges_pc, parameters, gain, code=MID_CODE, mismatch=0.0):
     pmt = pmt_current(time[:, None], charges[None, :] * 1e-12)
     drain = conveyor(time, pmt, parameters)
     copy = mirror(time, drain, parameters.drain(0.0), output, code, mismatch, gain)
-    return time, shaper(time, copy, stage, pedestal(parameters, gain, code, mismatch))
+    result = shaper(time, copy, stage, pedestal(parameters, gain, code, mismatch))
+    if not np.all(np.isfinite(result)):
+        raise ModelError(f"the {gain} waveform diverged: a time constant is too short for the {STEP_S:g} s step")
+    return time, result
 
 
 def peaks(charges_pc, parameters, gain, code=MID_CODE, mismatch=0.0):
@@ -336,18 +354,23 @@ def enc_coulomb(frequency, density, volts_per_coulomb, band=NOISE_BAND_HZ):
 # figures
 
 def summary(parameters, charges_pc, linear_pc=(1, 2, 4), code=MID_CODE, mismatch=0.0):
-    """Gains (V/pC), ratio and its error, LG peaks and nonlinearity, pedestals and noise of the model."""
+    """Gains (V/pC), ratio and its error, LG peaks and nonlinearity, pedestals and noise of the model. The gains are
+    slopes over linear_pc, which must include 1 pC, the charge that refers the noise to the input."""
     from .measure import inl_percent_of_full_scale, line_fit
 
-    figures = {"lg_peaks": peaks(charges_pc, parameters, "lg", code, mismatch)}
-    for gain in ("hg", "lg"):
-        linear = peaks(linear_pc, parameters, gain, code, mismatch)
-        figures[f"{gain}_gain"] = line_fit(linear_pc, linear)[0]
+    if 1 not in linear_pc:
+        raise ModelError("the linear charges must include 1 pC")
+    charges = {"hg": sorted(set(linear_pc)), "lg": sorted(set(linear_pc) | set(charges_pc))}
+    figures = {}
+    for gain, wanted in charges.items():
+        found = dict(zip(wanted, peaks(wanted, parameters, gain, code, mismatch)))
+        figures[f"{gain}_peaks"] = found
+        figures[f"{gain}_gain"] = line_fit(linear_pc, [found[charge] for charge in linear_pc])[0]
         figures[f"{gain}_pedestal"] = pedestal(parameters, gain, code, mismatch)
         if parameters.noise is not None:
-            volts_per_coulomb = peaks([1.0], parameters, gain, code, mismatch)[0] / 1e-12
             density = output_noise_density(parameters, gain, code, mismatch)
-            figures[f"{gain}_enc_fc"] = enc_coulomb(parameters.noise.frequency, density, volts_per_coulomb) * 1e15
+            figures[f"{gain}_enc_fc"] = enc_coulomb(parameters.noise.frequency, density, found[1] / 1e-12) * 1e15
+    figures["lg_peaks"] = np.array([figures["lg_peaks"][charge] for charge in charges_pc])
     figures["ratio"] = figures["hg_gain"] / figures["lg_gain"]
     figures["ratio_error_pct"] = (figures["ratio"] / TARGET_RATIO - 1) * 100
     figures["lg_inl_pct_fs"] = inl_percent_of_full_scale(charges_pc, figures["lg_peaks"])

@@ -22,7 +22,7 @@ FIRST_NS, SPACING_NS, BASELINE_NS, WINDOW_NS = 300, 600, 50, 100
 CODE = 32
 
 # drain currents of the mirror's AC runs, from rest to beyond the 50 pC peak
-AC_CURRENTS_UA = (0, 25, 50, 100, 200, 350, 550, 800, 1100, 1500, 2000, 2700)
+AC_CURRENTS_UA = (0, 25, 60, 130, 250, 450, 800, 1300, 2000, 2700)
 SWEEP_START_UA, SWEEP_STOP_UA, SWEEP_STEP_UA = -40, 2800, 10
 SHAPER_SWEEP_UA = 200
 
@@ -31,6 +31,9 @@ SHAPER_SWEEP_UA = 200
 SHAPER_ORDER, SHAPER_FIT_HZ = (2, 3), 6e7
 
 FAILURE = re.compile(r"(?im)^\s*(error|.*failed!)|timestep too small|aborted|transient op|no such vector|not found")
+
+# The core's operating point never converges by plain Newton, and every AC run solves it again, so it goes straight
+# to gmin stepping in steps of 3, as in the trim bench.
 
 # the core as in the channel, with the shaper inputs held where the shapers hold them and the conveyor's drain
 # current sensed on its way to the mirror
@@ -68,7 +71,7 @@ vlg lg 0 dc {{rest_level}} ac 0
 hsense_hg sense_hg 0 vhg 1
 hsense_lg sense_lg 0 vlg 1
 
-.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
+.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-14 noopiter gminfactor=3
 
 .control
 op
@@ -208,7 +211,7 @@ let lg = v(outlg_p) - v(outlg_n)
 MEASURE = """meas tran {gain}{index}_base avg {gain} from={base}n to={start}n
 meas tran {gain}{index}_top max {gain} from={start}n to={end}n
 let {gain}{index} = {gain}{index}_top - {gain}{index}_base
-echo "{gain}{index} = ${gain}{index}"
+echo "{gain}{index} = $&{gain}{index}"
 """
 
 
@@ -223,7 +226,7 @@ def channel_deck():
         points.append(f"{start}n 0 {start + rise:g}n {charge / 20:g}m {start + rise + fall:g}n 0")
         for gain in ("hg", "lg"):
             measures.append(MEASURE.format(gain=gain, index=index, base=start - BASELINE_NS, start=start,
-                                           end=start + WINDOW_NS).replace(f"${gain}{index}\"", f"$&{gain}{index}\""))
+                                           end=start + WINDOW_NS))
     measures.append("echo \"lg_base = $&lg0_base\"\necho \"hg_base = $&hg0_base\"")
     stop = pulse_starts()[-1] + SPACING_NS // 2
     return CHANNEL.format(root=ROOT, code=CODE, pulses=" ".join(points), stop=stop, measures="\n".join(measures))
@@ -231,7 +234,8 @@ def channel_deck():
 
 def core_deck():
     runs = "\n".join(AC_RUN.format(current=current, index=index) for index, current in enumerate(AC_CURRENTS_UA))
-    return CORE.format(root=ROOT, code=CODE, sweep_start=SWEEP_START_UA, sweep_stop=SWEEP_STOP_UA, sweep_step=SWEEP_STEP_UA, ac_runs=runs)
+    return CORE.format(root=ROOT, code=CODE, sweep_start=SWEEP_START_UA, sweep_stop=SWEEP_STOP_UA,
+                       sweep_step=SWEEP_STEP_UA, ac_runs=runs)
 
 
 def shaper_deck(hg_input_f, lg_input_f):
@@ -242,6 +246,8 @@ def run(folder, name, body, header, netlist):
     """Write the deck, run ngspice on one thread and return its log. A failed or noisy run raises."""
     # Decks are named apart from the circuits' files, because ngspice looks for a relative .include (channel.sp
     # includes shaper.sp) beside the netlist, which sits in this folder too.
+    for stale in folder.glob(f"{name}_*.txt"):
+        stale.unlink()
     deck = folder / f"model_{name}.sp"
     deck.write_text(f"* model {name}\n{header}\n.include {netlist}\n{body}\n.end\n")
     log = folder / f"model_{name}.log"
@@ -434,23 +440,22 @@ def main():
     print(f"conveyor_pole_error_pct = {checks['conveyor_pole_error'] * 100:.3f}")
 
     # side by side
-    for charge, model_peak, peak, each in zip(CHARGES_PC, figures["lg_peaks"], low, error):
-        print(f"lg_peak_v = {model_peak:.5f} model {peak:.5f} extracted core at {charge} pC, {each * 100:+.3f}%")
-    print(f"hg_gain_v_per_pc = {figures['hg_gain']:.5f} model")
-    print(f"hg_gain_v_per_pc = {transistor_hg_gain:.5f} extracted core")
-    print(f"lg_gain_v_per_pc = {figures['lg_gain']:.6f} model")
-    print(f"lg_gain_v_per_pc = {transistor_lg_gain:.6f} extracted core")
-    print(f"ratio = {figures['ratio']:.5f} model")
-    print(f"ratio = {transistor_hg_gain / transistor_lg_gain:.5f} extracted core")
-    print(f"ratio_error_pct = {figures['ratio_error_pct']:.4f} model")
-    print(f"hg_pedestal_v = {figures['hg_pedestal']:.5f} model")
-    print(f"hg_pedestal_v = {hg_base:.5f} extracted core")
-    print(f"lg_pedestal_v = {figures['lg_pedestal']:.5f} model")
-    print(f"lg_pedestal_v = {lg_base:.5f} extracted core")
-    print(f"lg_inl_pct_fs = {figures['lg_inl_pct_fs']:.4f} model")
-    print(f"lg_inl_pct_fs = {inl_percent_of_full_scale(CHARGES_PC, low):.4f} extracted core")
-    print(f"hg_enc_fc = {figures['hg_enc_fc']:.4f} model, estimated from .noise of the blocks")
-    print(f"lg_enc_fc = {figures['lg_enc_fc']:.4f} model, estimated from .noise of the blocks")
+    for charge, model_peak, peak in zip(CHARGES_PC, figures["lg_peaks"], low):
+        print(f"model_lg_peak_v = {model_peak:.5f} at {charge} pC")
+        print(f"transistor_lg_peak_v = {peak:.5f} at {charge} pC, extracted core")
+        print(f"lg_peak_difference_pct = {(model_peak / peak - 1) * 100:+.3f} at {charge} pC")
+    side_by_side = [("hg_gain_v_per_pc", figures["hg_gain"], transistor_hg_gain, 5),
+                    ("lg_gain_v_per_pc", figures["lg_gain"], transistor_lg_gain, 6),
+                    ("ratio", figures["ratio"], transistor_hg_gain / transistor_lg_gain, 5),
+                    ("ratio_error_pct", figures["ratio_error_pct"], (transistor_hg_gain / transistor_lg_gain / model.TARGET_RATIO - 1) * 100, 4),
+                    ("hg_pedestal_v", figures["hg_pedestal"], hg_base, 5),
+                    ("lg_pedestal_v", figures["lg_pedestal"], lg_base, 5),
+                    ("lg_inl_pct_fs", figures["lg_inl_pct_fs"], inl_percent_of_full_scale(CHARGES_PC, low), 4)]
+    for name, from_model, from_transistors, digits in side_by_side:
+        print(f"model_{name} = {from_model:.{digits}f}")
+        print(f"transistor_{name} = {from_transistors:.{digits}f} extracted core")
+    print(f"model_hg_enc_fc = {figures['hg_enc_fc']:.4f} estimated from .noise of the blocks")
+    print(f"model_lg_enc_fc = {figures['lg_enc_fc']:.4f} estimated from .noise of the blocks")
     print(f"model_seconds = {time.monotonic() - started:.1f}")
     print(f"model_cpu_seconds = {cpu_seconds():.1f}")
     print(f"lg_peak_error_pct = {np.max(np.abs(error)) * 100:.4f}")
