@@ -268,3 +268,12 @@ def test_channel_deck_pulses():
     assert "304n 0.05m 340n 0" in deck
     assert f"{model_bench.pulse_starts()[-1] + 4}n 2.5m" in deck
     assert deck.count("meas tran lg") == 2 * len(model_bench.CHARGES_PC)
+
+
+@pytest.mark.parametrize("change", [{"feedback_ohm": float("nan")}, {"feedback_f": -5e-12}, {"numerator": (1.2,)},
+                                    {"clip_v": None}])
+def test_garbled_shaper_parameter_fails(change):
+    values = {"feedback_ohm": 5e3, "feedback_f": 5e-12, "numerator": (0.97,), "denominator": (1.0, 1e-9),
+              "clip_v": 0.7, "offset_v": 0.0, **change}
+    with pytest.raises(ModelError):
+        model.Shaper(**values)

@@ -12,6 +12,8 @@ import math
 
 import numpy as np
 
+from .measure import inl_percent_of_full_scale, line_fit
+
 # design values
 ANODE_F = 10e-12
 SERIES_OHM = 10.0
@@ -98,6 +100,13 @@ class Shaper:
     denominator: tuple
     clip_v: float           # largest differential output
     offset_v: float
+
+    def __post_init__(self):
+        numbers = [self.feedback_ohm, self.feedback_f, self.clip_v, self.offset_v, *self.numerator, *self.denominator]
+        if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
+            raise ModelError("a shaper parameter is missing or not a number")
+        if self.feedback_ohm <= 0 or self.feedback_f <= 0 or self.clip_v <= 0 or not 0 < self.loop_factor <= 1:
+            raise ModelError(f"shaper parameters out of range: {self}")
 
     @property
     def loop_factor(self):
@@ -356,8 +365,6 @@ def enc_coulomb(frequency, density, volts_per_coulomb, band=NOISE_BAND_HZ):
 def summary(parameters, charges_pc, linear_pc=(1, 2, 4), code=MID_CODE, mismatch=0.0):
     """Gains (V/pC), ratio and its error, LG peaks and nonlinearity, pedestals and noise of the model. The gains are
     slopes over linear_pc, which must include 1 pC, the charge that refers the noise to the input."""
-    from .measure import inl_percent_of_full_scale, line_fit
-
     if 1 not in linear_pc:
         raise ModelError("the linear charges must include 1 pC")
     charges = {"hg": sorted(set(linear_pc)), "lg": sorted(set(linear_pc) | set(charges_pc))}
