@@ -30,10 +30,11 @@ SHAPER_SWEEP_UA = 200
 # zeros and three poles, fitted up to 60 MHz, where the shaped pulse has long lost its energy.
 SHAPER_ORDER, SHAPER_FIT_HZ = (2, 3), 6e7
 
+# a transient operating point leaves the bias loop wherever the ramp put it
 FAILURE = re.compile(r"(?im)^\s*(error|.*failed!)|timestep too small|aborted|transient op|no such vector|not found")
 
-# The core's operating point never converges by plain Newton, and every AC run solves it again, so it goes straight
-# to gmin stepping in steps of 3, as in the trim bench.
+# Plain Newton fails on the core's operating point, and every AC run solves it again, so the core goes straight to
+# gmin stepping in steps of 3, as the trim bench does.
 
 # the core as in the channel, with the shaper inputs held where the shapers hold them and the conveyor's drain
 # current sensed on its way to the mirror

@@ -110,5 +110,5 @@ the same charge, and its second-order fit at rest is off by about 1% near 20 MHz
 0.4% under the transistors' untrimmed one at every corner, so a trim code must come from the transistors. The noise
 bench's own HG figure at slow_1p14V_85C (3.33 fC, in the results table) is about 1% above the model's 3.30 fC.
 
-A whole model bench run takes 36 s to 42 s of wall time and 43 s to 48 s of CPU a corner on this machine, most of it
+A whole model bench run takes 30 s to 41 s of wall time and 37 s to 51 s of CPU a corner on this machine, most of it
 in the channel's transient (1 ns step, reltol 1e-4).
