@@ -104,7 +104,11 @@ HG output is saturated from 15 pC on.
 The model sits 0.1% to 0.7% above the transistors from 1 to 8 pC and 0.6% to 1.8% below them from 15 to 50 pC.
 The low side comes from the HG overload, which the model leaves out. A scratch run at typical of the core with the
 HG input held at 0.54 VDD and LG into its own shaper gave 0.1490 V at 25 pC, against 0.1488 V from the model and
-0.1504 V from the whole channel, where HG clips and its input rises. The high side is the mirror near rest. In a
+0.1504 V from the whole channel, where HG clips and its input rises. The rise reaches LG through the 53 fF that the
+mirror's extraction holds between the HG and LG nets (`Cw17`). The same whole-channel transient with that one
+capacitor taken out of a scratch copy of the merged mirror gave 0.1484 V. The model has no HG input voltage, so it
+cannot carry this term, and the LG peak of the drawn channel is about 1% higher with HG overloaded than it would
+be from its own current. The high side is the mirror near rest. In a
 scratch transient of the core alone at typical, the model's LG current for 1 pC peaked 1.2% above the core's with
 the same charge, and its second-order fit at rest is off by about 1% near 20 MHz. The model's HG/LG ratio is 0.3% to
 0.4% under the transistors' untrimmed one at every corner, so a trim code must come from the transistors. The noise
