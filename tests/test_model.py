@@ -277,3 +277,8 @@ def test_garbled_shaper_parameter_fails(change):
               "clip_v": 0.7, "offset_v": 0.0, **change}
     with pytest.raises(ModelError):
         model.Shaper(**values)
+
+
+def test_a_missing_block_file_names_the_log(tmp_path):
+    with pytest.raises(RuntimeError, match="model_core.log"):
+        model_bench.read_from(tmp_path, "core", model_bench.core_parameters, "hg_input_f = 1e-12\nlg_input_f = 1e-12\n")

@@ -389,6 +389,14 @@ def transistor_peaks(text):
     return high, low, values["hg_base"], values["lg_base"]
 
 
+def read_from(folder, name, reader, text):
+    """What reader takes from a deck's log and files, or an error that names the log."""
+    try:
+        return reader(folder, text)
+    except (MeasurementError, model.ModelError) as error:
+        raise RuntimeError(f"{error}; see {folder / f'model_{name}.log'}") from error
+
+
 def cpu_seconds():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(item.ru_utime + item.ru_stime for item in usage)
@@ -406,9 +414,10 @@ def main():
         channel = pool.submit(run, folder, "channel", channel_deck(), header, netlist)
         try:
             core_text = run(folder, "core", core_deck(), header, netlist)
-            core, (frequency, parallel, input_f), checks = core_parameters(folder, core_text)
+            core, (frequency, parallel, input_f), checks = read_from(folder, "core", core_parameters, core_text)
             shaper_text = run(folder, "shaper", shaper_deck(input_f["hg"], input_f["lg"]), header, netlist)
-            stages, (noise_frequency, shaper_density), shaper_checks = shaper_parameters(folder, shaper_text)
+            stages, (noise_frequency, shaper_density), shaper_checks = read_from(folder, "shaper", shaper_parameters,
+                                                                                 shaper_text)
         finally:
             channel_text = channel.result()
 
@@ -419,7 +428,7 @@ def main():
     parameters = model.Parameters(shaper_hg=stages["hg"], shaper_lg=stages["lg"], noise=noise, **core)
     figures = model.summary(parameters, CHARGES_PC, HG_LINEAR_PC, CODE)
 
-    high, low, hg_base, lg_base = transistor_peaks(channel_text)
+    high, low, hg_base, lg_base = read_from(folder, "channel", lambda _, text: transistor_peaks(text), channel_text)
     error = figures["lg_peaks"] / low - 1
     transistor_hg_gain = line_fit(HG_LINEAR_PC, high[:len(HG_LINEAR_PC)])[0]
     transistor_lg_gain = line_fit(HG_LINEAR_PC, low[:len(HG_LINEAR_PC)])[0]
