@@ -1,8 +1,8 @@
 """Channel model: the PMT pulse through conveyor, mirror, trim and shaper, with parameters from block simulations.
 
 Each stage is one function, in signal order. The conveyor is the anode capacitance charged through the conveyor's
-input resistance, which falls as the current rises. The mirror is a second-order section (gate pole and cascode
-node) whose coefficients move with current, followed by its DC transfer, which holds the copy ratio and its
+input resistance, which falls as the current rises. The mirror is a second-order section (gate node and diode
+drain) whose coefficients move with current, followed by its DC transfer, which holds the copy ratio and its
 compression. The shaper is 5 kOhm || 5 pF times its closed-loop factor, clipped at its output swing.
 """
 

@@ -38,7 +38,7 @@ output:
     V(s) = L(s) R_f / (1 + s R_f C_f) I(s),    L(s) = (n0 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2 + d3 s^3)
 
 L(0) = T0 / (1 + T0) holds the finite loop gain. L(s) needs a pole-zero pair near 6 MHz as well as its poles near
-50 MHz and above, because the loop gain rises a little between 1 and 10 MHz (L goes from 0.967 to 0.983 at typical).
+50 MHz and above, because it rises a little between 1 and 10 MHz (from 0.967 to 0.983 at typical).
 
 **Pedestal.** At rest the replica leaves a residual current I_res on each shaper input, so the output rests at
 I_res R_f L(0) plus the shaper's offset. The residual moves with the code by (n_LG - 47.5) I_rest / 760.
