@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := typ_1p20V_27C
 
-.PHONY: setup typical test pytest signoff plots layout layout-gds layout-picture
+.PHONY: setup typical test pytest signoff plots layout layout-gds layout-picture sweeps sweep-model sweep-codes sweep-linearity sweep-noise
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -44,3 +44,15 @@ signoff: layout
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	PYTHONPATH=python $(PYTHON) -m frontend.plots build/signoff/frontend doc/plots
+
+# sweeps too long for CI, on the model, from a model bench run at typical; results go to doc/sweeps
+MODEL_RUN := build/sweeps/model/spec/model/$(TYPICAL)
+
+sweeps: sweep-codes sweep-linearity sweep-noise
+
+sweep-model: setup layout
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	signoff sim signoff/frontend.toml model --corner $(TYPICAL) --out build/sweeps/model
+
+sweep-codes sweep-linearity sweep-noise: sweep-model
+	PYTHONPATH=python $(PYTHON) -m frontend.sweeps $(@:sweep-%=%) $(MODEL_RUN) doc/sweeps
