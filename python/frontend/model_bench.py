@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -13,6 +12,7 @@ import numpy as np
 
 from . import model
 from .measure import MeasurementError, inl_percent_of_full_scale, line_fit, read_values
+from .trim_bench import cpu_seconds
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -260,23 +260,25 @@ def run(folder, name, body, header, netlist):
     return text
 
 
-def columns(path, count):
-    """The value columns of a wrdata file, which repeats the scale before every vector."""
+def wrdata(path, width, what):
+    """A wrdata file as a finite table of the given width, or an error that names it."""
     if not path.exists():
         raise MeasurementError(f"{path.name} was not written")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * count or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path.name}: expected {count} vectors of finite values, got {data.shape}")
+    if data.shape[1] != width or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path.name}: expected {what}, got {data.shape}")
+    return data
+
+
+def columns(path, count):
+    """The value columns of a wrdata file, which repeats the scale before every vector."""
+    data = wrdata(path, 2 * count, f"{count} vectors of finite values")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
 def complex_columns(path, count):
     """Scale and complex vectors of an AC wrdata file (real and imaginary part of each)."""
-    if not path.exists():
-        raise MeasurementError(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 3 * count or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path.name}: expected {count} complex vectors of finite values, got {data.shape}")
+    data = wrdata(path, 3 * count, f"{count} complex vectors of finite values")
     return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
 
 
@@ -395,11 +397,6 @@ def read_from(folder, name, reader, text):
         return reader(folder, text)
     except (MeasurementError, model.ModelError) as error:
         raise RuntimeError(f"{error}; see {folder / f'model_{name}.log'}") from error
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def main():
