@@ -6,8 +6,9 @@ charges up to 6.25 pC and a low-gain one for charges up to 50 pC. Both see the s
 common-gate conveyor and one PMOS mirror, so the ratio of their gains is set by finger counts (380 against 47.5 of
 760) and held to 8.00 by a 6-bit trim. Every figure below says which run made it and whether it comes from the
 schematic, the model or an extracted layout. The conveyor, the mirror, the replica and the trim are drawn, and
-every bench simulates them from their extraction. The shapers and the bias are simulated from their schematics, and
-the model is not built yet.
+every bench simulates them from their extraction. The shapers and the bias are simulated from their schematics. A
+Python model of the channel (``doc/model.md``) takes its parameters from block simulations at each corner and is
+held to the transistors by the model bench.
 
 Operation
 ---------
@@ -68,11 +69,12 @@ Pins
 Results
 -------
 
-The table below holds every row of the specification and of the project's own configuration, per corner, from the
-``.ci/run`` of commit fb39203 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica, the
-mirror and the trim simulated from their extraction and the shapers and the bias from the schematic. Two rows are
-not met and are listed in ``signoff/pending`` with their reasons: the HG noise (3.27 fC against 3.0 at slow hot) and
-the model's agreement, because the model is not built yet.
+The table below holds every row of the specification and of the project's own configuration, per corner, in two
+columns: every cell from its schematic (``signoff sim --schematic`` of each bench at commit af34fd2), and the
+``.ci/run`` of commit 8539b59 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica, the
+mirror and the trim from their extraction and the shapers and the bias from the schematic. The circuits are the
+same in both. One row is not met and is listed in ``signoff/pending`` with its reasons: the HG noise (3.27 fC
+against 3.0 at slow hot on the extracted core, 2.92 fC on the schematic).
 
 .. include:: results.rst
 
@@ -88,7 +90,79 @@ the model's agreement, because the model is not built yet.
 
 .. image:: plots/noise_spectrum.png
 
-The plots come from the logs of the same run, by ``make plots``.
+The plots come from the logs of the ``.ci/run`` of commit 8539b59, by ``make plots``.
+
+Model
+-----
+
+The model follows one pulse through the conveyor's input pole, the mirror's gate section and DC transfer, the trim
+law and each shaper's transimpedance with its loop gain and clipping, and gives each gain, the ratio against the
+code, the nonlinearity, the pedestal and the ENC. ``doc/model.md`` gives its equations and where each parameter is
+read. The model bench of the same ``.ci/run`` gives, at code 32 without mismatch (model, then the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_85C
+     - slow_1p14V_m20C
+     - fast_1p26V_m20C
+   * - LG peak, largest error 1 to 50 pC (%)
+     - 1.05
+     - 1.79
+     - 1.11
+     - 1.03
+   * - HG gain (mV/pC)
+     - 46.49, 46.46
+     - 47.95, 48.23
+     - 44.26, 44.35
+     - 42.75, 42.80
+   * - LG gain (mV/pC)
+     - 5.815, 5.791
+     - 6.004, 6.022
+     - 5.526, 5.514
+     - 5.344, 5.330
+   * - ratio, untrimmed
+     - 7.995, 8.023
+     - 7.987, 8.010
+     - 8.009, 8.044
+     - 7.999, 8.030
+   * - HG pedestal (mV)
+     - 8.38, 8.38
+     - 9.47, 9.43
+     - 4.45, 4.44
+     - 7.80, 7.81
+   * - LG INL, 1 to 50 pC (% FS)
+     - 0.28, 0.30
+     - 0.36, 0.37
+     - 0.20, 0.22
+     - 0.22, 0.39
+   * - HG ENC, model (fC)
+     - 3.33
+     - 3.30
+     - 2.88
+     - 3.64
+
+The model reads 0.3 to 0.4% under the transistors' untrimmed ratio, so trim codes come from the transistors (or
+from the tester), never from the model. Its LG peak is lower than the transistors' by up to 1.8% from 15 pC on,
+where HG clips: the HG input then rises and reaches LG through 53 fF of wiring between the two nets in the mirror,
+which lifts the transistors' LG peak by about 1%. The model has no HG input voltage and leaves this out.
+
+Long sweeps
+-----------
+
+Sweeps too long for CI run on the model with the parameters of one model bench run at typical (``make sweeps``). The
+CSV files beside the plots in ``doc/sweeps/`` name the run and the parameters.
+
+.. image:: sweeps/ratio_codes.png
+
+.. image:: sweeps/linearity_fine.png
+
+.. image:: sweeps/noise_shaping.png
+
+Over this range the HG ENC rises with the shaping time, from 3.0 fC at 10 ns to 5.7 fC at 100 ns (typical). Only Cf
+changes from point to point, and the closed-loop factor is kept as fitted at the design's 25 ns.
 
 Drawn core
 ----------

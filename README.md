@@ -26,12 +26,12 @@ and carries no clocked logic: the trim code is six static pins.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit fb39203 on a clean clone (the whole `signoff run` of every
+Every figure below is from the `.ci/run` of commit 8539b59 on a clean clone (the whole `signoff run` of every
 configuration, which ended in SIGNOFF OPEN for `frontend` and SIGNOFF PASS for `conveyor`, `mirror`, `replica` and
 `trim`). The conveyor, the replica, the mirror and the trim are simulated from their extraction (Magic's netlists
 with parallel fingers merged), and the shapers and the bias from their schematics. `doc/results.rst` holds each
-corner of that run. No figure comes from the model, which is not built yet. Worst means the worst corner or sample
-of the row.
+corner of that run. The model's agreement comes from the model bench in the same run, which puts the Python model
+beside the extracted core at every corner. Worst means the worst corner or sample of the row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ of the row.
 | common-mode phase margin, both shapers in place | 55 deg | 63.5 deg | fast_1p26V_m20C | met |
 | bias start-up from a 1 us supply ramp, every bias line and both outputs | 2 us | 1.89 us | slow_1p14V_85C | met |
 | power at rest | 6.5 mW | 3.84 mW | typ_1p20V_27C | met |
-| model against transistors, LG peak | 2% | none | | pending, model not built |
+| model against transistors, LG peak, 1 to 50 pC | 2% | 1.79% | slow_1p14V_85C | met |
 
 With the mirror from its schematic (and the earlier VCP divider) the HG noise was 2.91 fC, so the drawn mirror's
 wiring on the HG input costs about 0.35 fC (`doc/noise-sweep.md`).
@@ -80,14 +80,21 @@ ends in SIGNOFF OPEN, which is not a sign-off: every item that fails stands in `
 |---|---|
 | `make typical` | installs the Python packages, draws the layout, runs the channel and power benches at the typical corner and prints their results table |
 | `make test` | installs the Python packages, runs the Python tests, draws the layout, then `signoff run` on every configuration in `signoff/` |
+| `make sweeps` | the long sweeps on the model, into `doc/sweeps/` (not part of CI) |
+| `make plots` | the datasheet's plots from the last whole run, into `doc/plots/` (not part of CI) |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
-The `.ci/run` of commit fb39203 took 11.0 minutes of wall time on 8 cores, on a clean clone with an empty HOME
-(processor time was not recorded). Most of it is `signoff run signoff/frontend.toml`, whose rows took 9.0 minutes.
+The `.ci/run` of commit 8539b59 took 8.9 minutes of wall time on 8 cores, on a clean clone with an empty HOME
+(processor time was not recorded). Most of it is `signoff run signoff/frontend.toml`, whose rows took 6.9 minutes.
 The trim bench is the longest: each of its 40 runs takes one ngspice process at the typical corner and two at the
-others, and printed `trim_seconds` of up to 45 s with eight runs in parallel. A machine twice as slow would take
-about 22 minutes, inside the 30 minutes that CI aims at.
+others. The model bench takes about 35 s of wall time a corner. A machine twice as slow would take about 18
+minutes, inside the 30 minutes that CI aims at.
+
+Sweeps too long for CI run on the model: `make sweeps` runs the model bench at typical and, from its parameters,
+the ratio at all 64 codes, the LG linearity from 1 to 50 pC in 0.5 pC steps, and the noise spectrum with the HG ENC
+against the shaping time. The CSV files and plots in `doc/sweeps/` are its output, each naming the run and the
+model parameters it used.
 
 ## Layout of the repository
 
@@ -96,17 +103,16 @@ about 22 minutes, inside the 30 minutes that CI aims at.
 | `circuits/` | one block a file: `conveyor`, `mirror`, `trim`, `replica`, `shaper_amp`, `bias`, and the parents `shaper` (feedback around the amplifier) and `channel` |
 | `benches/` | plain ngspice decks, one per analysis, printing `name = number` |
 | `layout/` | `core.py`, the klayout.db script that draws the conveyor, the replica, the mirror and the trim into `build/layout/`; `merge.py`, which merges the parallel fingers of Magic's netlists into `build/merged/`; `magic.toml`, the configuration that makes those netlists; `wirecap.py`, the wire capacitance per net |
-| `python/frontend/` | measurements, the production trim procedure, the trim bench command and the bench post-processing |
+| `python/frontend/` | the channel model (`model.py`), its bench command (`model_bench.py`), the long sweeps (`sweeps.py`), measurements, the production trim procedure, the trim bench command, the bench post-processing and the datasheet's plots and tables |
 | `signoff/` | `frontend.limits.toml` (the specification's rows, an exact copy of the locked file), `frontend.toml` (cells, benches, the project's own rows, faults), one configuration of kind analog for each drawn cell, and `pending` |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | `datasheet.rst`, `design_review.rst`, `layout.md`, `crossed-corners.md`, `noise-sweep.md`, `shaper-input-common-mode.md` and one note per design failure in `doc/failures/` |
+| `doc/` | `datasheet.rst`, `model.md`, `design_review.rst`, `layout.md`, `crossed-corners.md`, `noise-sweep.md`, `shaper-input-common-mode.md`, the sweeps' results in `sweeps/` and one note per design failure in `failures/` |
 
 ![The drawn mirror: 13 rows of 19 five-finger units with their cascodes, the LG dummy rows above and below](doc/plots/mirror_array.png)
 
 ## Open items
 
-Everything in `signoff/pending` is measured and printed at every run but not met yet, or not built yet. The HG noise
-misses by 0.27 fC at slow hot after three recorded attempts on the mirror and one on the shaper. The Python model,
-the model bench and the circuit fault that moves a figure of the model are not built yet. The HG overload case of
-the design review (DR-21) has no clamp yet, and the mirror compression and the input conductance miss at crossings
-of the corners that the locked corners do not hold (`doc/crossed-corners.md`).
+Everything in `signoff/pending` is measured and printed at every run but not met yet. The HG noise misses by 0.27 fC
+at slow hot after three recorded attempts on the mirror and one on the shaper. The HG overload case of the design
+review (DR-21) has no clamp yet, and the mirror compression and the input conductance miss at crossings of the corners
+that the locked corners do not hold (`doc/crossed-corners.md`).
