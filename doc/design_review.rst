@@ -123,7 +123,7 @@ what the case would have cost.
        1 ns instead of 0.1 ns, reuses its verify readings at typical, runs its search and verify in one ngspice
        process and settles for shorter times, where each change moved no ratio by more than 0.02%.
      - ``signoff/mirror.toml`` (LVS of the merged netlist); the trim bench prints ``trim_seconds`` and
-       ``trim_cpu_seconds``; the README records the CI time (11 minutes for the ``.ci/run`` of fb39203).
+       ``trim_cpu_seconds``; the README records the CI time (8.9 minutes for the ``.ci/run`` of 8539b59).
    * - DR-17
      - LVS is judged per listed cell, so the trim's five feed fingers could not sit in the mirror's array while
        they belonged to the trim cell.
