@@ -23,10 +23,9 @@ time constant. It peaks about 35 ns after the pulse starts.
 At power-up the beta multiplier's start-up branch releases once the core current flows, and the bias lines follow.
 The start-up bench ramps VDD from zero in 1 us and takes the time after which every bias line (VCM, VG, VBN, VCN,
 VCP, DUMP and both shaper references) and both outputs stay within 2 mV, and the core current within 1%, of a
-channel that started settled. In the
-``.ci/run`` of commit 8539b59 that is 1.50 us at typical, 1.89 us at slow hot, 1.75 us at slow cold and 1.23 us at
-fast cold, and VCP, with its 50 pF, is the last line to settle at every corner. The blocks that follow should not
-take a pulse before then.
+channel that started settled. In the ``.ci/run`` of commit 8539b59 that is 1.50 us at typical, 1.89 us at slow hot,
+1.75 us at slow cold and 1.23 us at fast cold, and VCP, with its 50 pF, is the last line to settle at every corner.
+The blocks that follow should not take a pulse before then.
 
 Every cascode of the mirror and the trim has its gate at VCP. The bias block makes VDD - VCP from a Vsg multiplier
 of rsil and rppd fed by the core current, so that it follows the cascodes' own Vsg over process and temperature
