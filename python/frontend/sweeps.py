@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import model, model_bench
-from .measure import inl_percent_of_full_scale
+from .measure import inl_percent_of_full_scale, line_fit
 
 LINEAR_PC = model_bench.HG_LINEAR_PC
 SHAPING_NS = (10, 15, 20, 25, 35, 50, 70, 100)
@@ -59,14 +59,14 @@ def finish(figure, axes, out, name, title):
     figure.savefig(out / f"{name}.png")
 
 
-def codes(run, parameters, out):
+def codes(run, parameters, out, header):
     rows = []
     for code in range(model.CODES):
         high = model.peaks(LINEAR_PC, parameters, "hg", code)
         low = model.peaks(LINEAR_PC, parameters, "lg", code)
-        ratio = np.polyfit(LINEAR_PC, high, 1)[0] / np.polyfit(LINEAR_PC, low, 1)[0]
+        ratio = line_fit(LINEAR_PC, high)[0] / line_fit(LINEAR_PC, low)[0]
         rows.append((code, ratio, (ratio / model.TARGET_RATIO - 1) * 100, model.ratio_error_percent(code)))
-    write(out, "ratio_codes", describe(run, parameters), ["code", "ratio", "ratio_error_pct", "finger_law_error_pct"], rows)
+    write(out, "ratio_codes", header, ["code", "ratio", "ratio_error_pct", "finger_law_error_pct"], rows)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     table = np.array(rows)
     axes.plot(table[:, 0], table[:, 2], marker=".", label="model, 1 to 4 pC slopes")
@@ -78,14 +78,14 @@ def codes(run, parameters, out):
     finish(figure, axes, out, "ratio_codes", f"Ratio against code, model\n{run.name}")
 
 
-def linearity(run, parameters, out):
+def linearity(run, parameters, out, header):
     charges = np.round(np.arange(1.0, 50.01, 0.5), 3)
     high = model.peaks(charges, parameters, "hg")
     low = model.peaks(charges, parameters, "lg")
     inl = inl_percent_of_full_scale(charges, low)
-    write(out, "linearity_fine", describe(run, parameters), ["charge_pc", "hg_peak_v", "lg_peak_v"],
+    write(out, "linearity_fine", header, ["charge_pc", "hg_peak_v", "lg_peak_v"],
           zip(charges, high, low))
-    slope, intercept = np.polyfit(charges, low, 1)
+    slope, intercept = line_fit(charges, low)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(charges, (low - (slope * charges + intercept)) / (slope * charges[-1] + intercept) * 100, marker=".")
     axes.set_xlabel("anode charge (pC)")
@@ -93,10 +93,10 @@ def linearity(run, parameters, out):
     finish(figure, axes, out, "linearity_fine", f"LG linearity 1 to 50 pC in 0.5 pC steps, model (INL {inl:.3f}% FS)\n{run.name}")
 
 
-def noise(run, parameters, out):
+def noise(run, parameters, out, header):
     frequency = parameters.noise.frequency
     density = {gain: model.output_noise_density(parameters, gain) for gain in ("hg", "lg")}
-    write(out, "noise_spectrum", describe(run, parameters), ["frequency_hz", "hg_v2_per_hz", "lg_v2_per_hz"],
+    write(out, "noise_spectrum", header, ["frequency_hz", "hg_v2_per_hz", "lg_v2_per_hz"],
           zip(frequency, density["hg"], density["lg"]))
 
     # ENC against the shaping time, with Cf changed and the closed-loop factor kept as fitted at 25 ns
@@ -104,11 +104,11 @@ def noise(run, parameters, out):
     for shaping in SHAPING_NS:
         stage = dataclasses.replace(parameters.shaper_hg, feedback_f=shaping * 1e-9 / parameters.shaper_hg.feedback_ohm)
         changed = dataclasses.replace(parameters, shaper_hg=stage)
-        volts_per_coulomb = np.polyfit(LINEAR_PC, model.peaks(LINEAR_PC, changed, "hg"), 1)[0] * 1e12
+        volts_per_coulomb = line_fit(LINEAR_PC, model.peaks(LINEAR_PC, changed, "hg"))[0] * 1e12
         enc = model.enc_coulomb(frequency, model.output_noise_density(changed, "hg"), volts_per_coulomb)
         rows.append((shaping, enc * 1e15))
-    write(out, "enc_shaping", describe(run, parameters) + ["# Cf changed for each shaping time; the closed-loop "
-                                                           "factor is the one fitted at the design's 25 ns"],
+    write(out, "enc_shaping", header + ["# Cf changed for each shaping time; the closed-loop factor is the one "
+                                        "fitted at the design's 25 ns"],
           ["shaping_ns", "hg_enc_fc"], rows)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
@@ -129,7 +129,7 @@ def main(sweep, run, out):
     run, out = Path(run), Path(out)
     out.mkdir(parents=True, exist_ok=True)
     parameters = load(run)
-    {"codes": codes, "linearity": linearity, "noise": noise}[sweep](run, parameters, out)
+    {"codes": codes, "linearity": linearity, "noise": noise}[sweep](run, parameters, out, describe(run, parameters))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,8 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["typ_1p20V_27C", "slow_1p14V_85C", "slow_1p14V_m20C", "fast_1p26V_m20C"]
-CONFIGURATIONS = ["signoff/frontend.limits.toml", "signoff/frontend.toml"]
+ROOT = Path(__file__).resolve().parents[2]
+CONFIGURATIONS = [ROOT / "signoff/frontend.limits.toml", ROOT / "signoff/frontend.toml"]
 
 
 def judged_corners():
