@@ -25,3 +25,14 @@ source stepping then failed on the drawn core at typical, and ngspice fell back 
 (signoff noted it). The same netlist at code 0, or with reltol 1e-5, converged by dynamic gmin stepping. The bench
 now steps gmin by factors of 3 (`gminfactor=3`), which completes. This is a numerical limit of the stepping at
 that tolerance, not a floating node, so the circuit was left as it is.
+
+**A bench that named a device of a drawn cell.** The conductance bench checked drain junctions on
+`n.xcore.xtrim.xlg5`, a device of the trim's schematic. Once the trim was simulated from its merged extraction that
+device no longer existed, and the whole run failed input_conductance at every corner with "no such device". The check
+now reads a device of the bias block, which stays a schematic. No bench names a device inside a drawn cell.
+
+**Merging netlists with resistors.** `layout/merge.py` took every line with six or more words as a MOS finger, so
+the conveyor's and replica's rsil segments would have been read as transistors, and its merged devices were named
+X0, X1 and so on, the names Magic had given some rsil segments. It now merges only sg13_lv MOS lines, leaves the rest
+as extracted and names merged devices Xmerged0, Xmerged1 and so on. This was found by reading the merged replica
+netlist before any bench ran on it.
