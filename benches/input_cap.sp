@@ -9,11 +9,9 @@ xpins b0 b1 b2 b3 b4 b5 code_pins code=32 level={vdd}
 * Three channels side by side, each built from channel_core and two shapers so that the
 * shaper inputs are top-level nets. Only the extra 1 pF differs.
 .subckt input_cap_channel IN HG LG OUTHG_P OUTHG_N OUTLG_P OUTLG_N B0 B1 B2 B3 B4 B5 VDD VSS
-xcore IN HG LG VCM IBHG IBLG B0 B1 B2 B3 B4 B5 VDD VSS channel_core
+xcore IN HG LG HGN LGN VCM IBHG IBLG B0 B1 B2 B3 B4 B5 VDD VSS channel_core
 xshaper_hg HG HGN OUTHG_P OUTHG_N VCM IBHG VDD VSS shaper
 xshaper_lg LG LGN OUTLG_P OUTLG_N VCM IBLG VDD VSS shaper
-cwire_hgn HGN VSS 50f
-cwire_lgn LGN VSS 50f
 xadc_hg OUTHG_P OUTHG_N adc_load
 xadc_lg OUTLG_P OUTLG_N adc_load
 .ends input_cap_channel

@@ -9,7 +9,7 @@
 .options reltol=1e-6
 
 vsupply vdd 0 {vdd}
-xdut vdd drain hg lg feed vcp mirror
+xdut vdd drain hg lg feed vcp hgn lgn mirror
 
 * VCP from the bias block's schematic, whose other lines are left open
 .include ../circuits/bias.sp
@@ -23,6 +23,8 @@ vfeed feed_out 0 {rest_level}
 idrain drain 0 {standing}
 vhg hg 0 {rest_level}
 vlg lg 0 {rest_level}
+vhgn hgn 0 {rest_level}
+vlgn lgn 0 {rest_level}
 
 .control
 dc idrain $&standing $&peak $&step

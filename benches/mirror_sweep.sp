@@ -8,7 +8,7 @@
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
-xmirror vdd drain hg lg feed vcp mirror
+xmirror vdd drain hg lg feed vcp hgn lgn mirror
 xtrim vdd feed lg dump vcp b0 b1 b2 b3 b4 b5 0 trim
 xbias vdd 0 ibhg iblg vcm vg vbn vcn vcp dump bias
 rbias_hg ibhg 0 50k
@@ -27,6 +27,8 @@ idrain drain 0 {standing}
 
 vhg hg 0 {rest_level}
 vlg lg 0 {rest_level}
+vhgn hgn 0 {rest_level}
+vlgn lgn 0 {rest_level}
 
 .control
 let peak = standing + 2.5m

@@ -1,7 +1,7 @@
 * replica sink: HG and LG sink currents of the replica at rest, against 1/2 and 1/16 of the conveyor sink
 
 vsupply vdd 0 {vdd}
-xdut hg lg vbn vcn 0 replica
+xdut hg lg hgn lgn vbn vcn 0 replica
 
 * VBN from two sink fingers at 12.5 uA, as in the bias
 iref_bn vdd vbn 12.5u
@@ -16,6 +16,8 @@ xref_cn_degen cn_source 0 0 rsil w=0.5u l=1966u
 * shaper inputs at their rest level
 vhg hg 0 {0.54*vdd}
 vlg lg 0 {0.54*vdd}
+vhgn hgn 0 {0.54*vdd}
+vlgn lgn 0 {0.54*vdd}
 
 .control
 op

@@ -4,7 +4,7 @@
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
-xcore in hg lg vcm ibhg iblg b0 b1 b2 b3 b4 b5 vdd 0 channel_core
+xcore in hg lg hgn lgn vcm ibhg iblg b0 b1 b2 b3 b4 b5 vdd 0 channel_core
 xpins b0 b1 b2 b3 b4 b5 code_pins code=32 level={vdd}
 
 * PMT anode at rest

@@ -3,7 +3,7 @@
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
-xcore in hg lg vcm ibhg iblg b0 b1 b2 b3 b4 b5 vdd 0 channel_core
+xcore in hg lg hgn lgn vcm ibhg iblg b0 b1 b2 b3 b4 b5 vdd 0 channel_core
 
 * shaper inputs held at their resting common mode, shaper bias inputs loaded
 vhg hg 0 {0.54*vdd}

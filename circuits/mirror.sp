@@ -1,5 +1,5 @@
 * mirror: low-voltage cascode PMOS mirror, 760 diode fingers to 380 HG, 45 LG and 5 trim feed
-.subckt mirror VDD DRAIN HG LG FEED VCP
+.subckt mirror VDD DRAIN HG LG FEED VCP HGN LGN
 
 * Every finger is 2u/1u with its own 4u/0.5u cascode at VCP. The common gate is the diode
 * cascode's drain, so the diode fingers sit near the output fingers' Vsd and the ratio is set by
@@ -104,5 +104,41 @@ xlg_dummy9 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlg_dummy10 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlg_dummy11 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlg_dummy12 LG VDD VDD VDD sg13_lv_pmos w=140u l=0.5u ng=35
+
+* twin dummies
+* HGN and LGN are the shapers' other inputs. Each carries as much capacitance as its own output, from the
+* same off cascodes as the LG dummies (557 off stand for the 380 on of HG, as 491 do for 335 above), so the
+* CM error that a shaper leaves on its inputs stays common mode and the supply reaches both inputs alike.
+xhgn_dummy0 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy1 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy2 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy3 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy4 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy5 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy6 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy7 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy8 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy9 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy10 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy11 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy12 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy13 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xhgn_dummy14 HGN VDD VDD VDD sg13_lv_pmos w=100u l=0.5u ng=25
+
+xlgn_dummy0 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy1 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy2 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy3 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy4 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy5 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy6 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy7 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy8 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy9 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy10 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy11 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy12 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy13 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
+xlgn_dummy14 LGN VDD VDD VDD sg13_lv_pmos w=100u l=0.5u ng=25
 
 .ends mirror

@@ -1,5 +1,5 @@
 * replica: cascoded bias sinks that take the mirrored standing current off each shaper input
-.subckt replica HG LG VBN VCN VSS
+.subckt replica HG LG HGN LGN VBN VCN VSS
 
 * HG, 50 uA
 * Eight 6.25u/1u fingers, the finger of the conveyor's sink and of the LG sink, because in this kit a
@@ -20,5 +20,9 @@ xlg_cas LG VCN LGC VSS sg13_lv_nmos w=12.5u l=2u ng=1
 * An off cascode makes up the drain of the 87.5 um that the HG cascode has more, so the NMOS
 * share of the two input capacitances tracks over temperature.
 xlg_dummy LG VSS VSS VSS sg13_lv_nmos w=87.5u l=2u ng=9
+
+* twin dummies, the drain of a 100 um cascode on each of HGN and LGN
+xhgn_dummy HGN VSS VSS VSS sg13_lv_nmos w=100u l=2u ng=10
+xlgn_dummy LGN VSS VSS VSS sg13_lv_nmos w=100u l=2u ng=10
 
 .ends replica

@@ -25,6 +25,8 @@ CODE = 32
 AC_CURRENTS_UA = (0, 25, 60, 130, 250, 450, 800, 1300, 2000, 2700)
 SWEEP_START_UA, SWEEP_STOP_UA, SWEEP_STEP_UA = -40, 2800, 10
 SHAPER_SWEEP_UA = 200
+# shaper inputs whose capacitance the core deck reads, each a load of the shaper deck
+INPUTS = ("hg", "lg", "hgn", "lgn")
 
 # The closed-loop factor has a pole-zero pair near 6 MHz beside its poles near 50 MHz and above, so it takes two
 # zeros and three poles, fitted up to 60 MHz, where the shaped pulse has long lost its energy.
@@ -47,9 +49,9 @@ rbias_hg ibhg 0 50k
 rbias_lg iblg 0 50k
 xconveyor in conveyor_drain vg vbn 0 conveyor
 vdrain conveyor_drain drain 0
-xmirror vdd drain hg lg feed vcp mirror
+xmirror vdd drain hg lg feed vcp hgn lgn mirror
 xtrim vdd feed lg dump vcp b0 b1 b2 b3 b4 b5 0 trim
-xreplica hg lg vbn vcn 0 replica
+xreplica hg lg hgn lgn vbn vcn 0 replica
 xpins b0 b1 b2 b3 b4 b5 code_pins code={code} level={{vdd}}
 
 * wiring between the cells, as in the channel
@@ -57,6 +59,8 @@ cwire_in in 0 50f
 cwire_drain drain 0 100f
 cwire_hg hg 0 50f
 cwire_lg lg 0 50f
+cwire_hgn hgn 0 50f
+cwire_lgn lgn 0 50f
 cwire_vcp vcp 0 100f
 
 * PMT anode
@@ -69,6 +73,8 @@ rseries anode in 10
 .param rest_level = {{0.54*vdd}}
 vhg hg 0 dc {{rest_level}} ac 0
 vlg lg 0 dc {{rest_level}} ac 0
+vhgn hgn 0 dc {{rest_level}} ac 0
+vlgn lgn 0 dc {{rest_level}} ac 0
 hsense_hg sense_hg 0 vhg 1
 hsense_lg sense_lg 0 vlg 1
 
@@ -103,6 +109,16 @@ ac lin 1 10meg 10meg
 let lg_input_f = imag(-i(vlg)) / (2 * pi * 10e6)
 echo "lg_input_f = $&lg_input_f"
 alter vlg acmag=0
+alter vhgn acmag=1
+ac lin 1 10meg 10meg
+let hgn_input_f = imag(-i(vhgn)) / (2 * pi * 10e6)
+echo "hgn_input_f = $&hgn_input_f"
+alter vhgn acmag=0
+alter vlgn acmag=1
+ac lin 1 10meg 10meg
+let lgn_input_f = imag(-i(vlgn)) / (2 * pi * 10e6)
+echo "lgn_input_f = $&lgn_input_f"
+alter vlgn acmag=0
 alter ipmt acmag=1
 
 * parallel noise at rest, referred to the PMT current
@@ -132,8 +148,8 @@ xshaper_hg hg hgn outhg_p outhg_n vcm ibhg vdd 0 shaper
 xshaper_lg lg lgn outlg_p outlg_n vcm iblg vdd 0 shaper
 ccore_hg hg 0 {hg_input_f:.6g}
 ccore_lg lg 0 {lg_input_f:.6g}
-cwire_hgn hgn 0 50f
-cwire_lgn lgn 0 50f
+ccore_hgn hgn 0 {hgn_input_f:.6g}
+ccore_lgn lgn 0 {lgn_input_f:.6g}
 cadc_hgp outhg_p 0 1.6p
 cadc_hgn outhg_n 0 1.6p
 cadc_lgp outlg_p 0 1.6p
@@ -239,8 +255,9 @@ def core_deck():
                        sweep_step=SWEEP_STEP_UA, ac_runs=runs)
 
 
-def shaper_deck(hg_input_f, lg_input_f):
-    return SHAPER.format(root=ROOT, hg_input_f=hg_input_f, lg_input_f=lg_input_f, sweep=SHAPER_SWEEP_UA)
+def shaper_deck(input_f):
+    return SHAPER.format(root=ROOT, **{f"{net}_input_f": value for net, value in input_f.items()},
+                         sweep=SHAPER_SWEEP_UA)
 
 
 def run(folder, name, body, header, netlist):
@@ -308,7 +325,7 @@ def fit_denominator(frequency, response, order):
 
 def core_parameters(folder, text):
     """Conveyor and mirror from the core deck: DC transfer, poles at each current, input capacitances, noise."""
-    values = read_values(text, ["hg_input_f", "lg_input_f"])
+    values = read_values(text, [f"{net}_input_f" for net in INPUTS])
     pulled, (v_in, drain, hg, lg) = columns(folder / "core_sweep.txt", 4)
     drain = -drain
     conductance = -np.gradient(pulled, v_in)
@@ -350,7 +367,7 @@ def core_parameters(folder, text):
                 drain=model.Table.of(pulled, drain, "drain current"), input_f=input_f, hg=mirrors["hg"],
                 lg=mirrors["lg"])
     checks = {"fit_error": worst, "conveyor_pole_error": float(pole_error)}
-    return core, (frequency, parallel, {"hg": values["hg_input_f"], "lg": values["lg_input_f"]}), checks
+    return core, (frequency, parallel, {net: values[f"{net}_input_f"] for net in INPUTS}), checks
 
 
 def shaper_parameters(folder, text):
@@ -412,7 +429,7 @@ def main():
         try:
             core_text = run(folder, "core", core_deck(), header, netlist)
             core, (frequency, parallel, input_f), checks = read_from(folder, "core", core_parameters, core_text)
-            shaper_text = run(folder, "shaper", shaper_deck(input_f["hg"], input_f["lg"]), header, netlist)
+            shaper_text = run(folder, "shaper", shaper_deck(input_f), header, netlist)
             stages, (noise_frequency, shaper_density), shaper_checks = read_from(folder, "shaper", shaper_parameters,
                                                                                  shaper_text)
         finally:
