@@ -269,9 +269,17 @@ def replica(layout):
     d.via1_row(column - 0.15, column + 0.15, (channel[1] + channel[3]) / 2)
     d.box(METAL1, column - 0.3, channel[1], channel[2], channel[3])
 
+    # HGN and LGN twins, off cascodes of the HG cascode's geometry in a row of their own
+    twin_base = base + 15.0
+    twins = [Mos(d, 0, twin_base, 100, 2, 10)]
+    twins.append(Mos(d, twins[0].right + 1.5, twin_base, 100, 2, 10))
+    twin_drains = [twin.strap(1, twin_base + 3.0, twin_base + 5.0) for twin in twins]
+    twin_sources = [twin.bottom_bar(0) for twin in twins]
+    twin_gates = [twin.gates() for twin in twins]
+
     # substrate ring
     left, right = -3.0, dummy.right + 1.5
-    bottom, top = -3.6, base + 14.0
+    bottom, top = -3.6, twin_base + 14.0
     ring = [
         ptap(d, left, bottom, right - left + 0.6, 0.6),
         ptap(d, left, top, right - left + 0.6, 0.6),
@@ -282,6 +290,10 @@ def replica(layout):
     d.box(METAL1, ring[3][0], ring[0][1], ring[3][2], ring[1][3])
     d.box(METAL1, dummy_gate[0], dummy_gate[1], ring[3][2], dummy_gate[3])
     d.box(METAL1, dummy_source[0], dummy_source[1], ring[3][2], dummy_source[3])
+    for bar in (twin_sources[0], twin_gates[0]):
+        d.box(METAL1, ring[2][0], bar[1], bar[2], bar[3])
+    for bar in (twin_sources[1], twin_gates[1]):
+        d.box(METAL1, bar[0], bar[1], ring[3][2], bar[3])
 
     # degeneration outside the ring, every segment 71.43u long as in the conveyor
     hg_first, hg_last = rsil(d, right + 3.0, 0.5, 1.0, 285.71, 4, 2.0)
@@ -309,6 +321,8 @@ def replica(layout):
     # ports
     d.label(METAL2_LABEL, "HG", (hg[0] + hg[2]) / 2, (hg[1] + hg[3]) / 2)
     d.label(METAL2_LABEL, "LG", (lg[0] + lg[2]) / 2, (lg[1] + lg[3]) / 2)
+    for name, strap in zip(("HGN", "LGN"), twin_drains):
+        d.label(METAL2_LABEL, name, (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2)
     d.label(METAL1_LABEL, "VBN", (vbn[0][0] + vbn[0][2]) / 2, (vbn[0][1] + vbn[0][3]) / 2)
     d.label(METAL1_LABEL, "VCN", (vcn[0] + vcn[2]) / 2, (vcn[1] + vcn[3]) / 2)
     d.label(METAL1_LABEL, "VSS", (ring[2][0] + ring[2][2]) / 2, (ring[2][1] + ring[2][3]) / 2)
