@@ -30,13 +30,22 @@ def test_flatness_with_a_missing_peak_fails():
         post.flatness(text)
 
 
-def test_noise_sources_ranked_and_bare_names_dropped(capsys):
+def test_noise_sources_summed_by_device_and_ranked(capsys):
     post.noise((CASES / "noise_log.txt").read_text(), shown=3)
     lines = capsys.readouterr().out.strip().split("\n")
-    assert [line.split()[-1] for line in lines] == ["n.xdut.xcore.xmirror.xhg.nsg13_lv_pmos_idid",
-                                                    "n.xdut.xcore.xmirror.xdiode.nsg13_lv_pmos_idid",
-                                                    "n.xdut.xcore.xmirror.xhg.nsg13_lv_pmos_igig"]
-    assert float(lines[0].split()[2]) == pytest.approx(8.4e-5 / 4.8e-2 * 1000, rel=1e-3)
+    assert [line.split()[-1] for line in lines] == ["n.xdut.xcore.xmirror.xhg", "n.xdut.xcore.xmirror.xdiode",
+                                                    "n.xdut.xcore.xreplica.xhg_degen"]
+    # idid and igig of one device add as squares; the bare device line is no share of its own
+    assert float(lines[0].split()[2]) == pytest.approx(np.hypot(8.4e-5, 5.2e-5) / 4.8e-2 * 1000, rel=1e-3)
+    assert float(lines[2].split()[2]) == pytest.approx(5.0e-5 / 4.8e-2 * 1000, rel=1e-3)
+
+
+def test_noise_ranking_follows_the_values_in_either_order(capsys):
+    for first, second in ((3e-5, 1e-5), (1e-5, 3e-5)):
+        post.noise("hg_volts_per_pc = 0.05\n"
+                   f"onoise_total_n.xa.nsg13_lv_nmos_idid = {first}\n"
+                   f"onoise_total_n.xb.nsg13_lv_nmos_idid = {second}\n", shown=1)
+        assert capsys.readouterr().out.split()[-1] == ("n.xa" if first > second else "n.xb")
 
 
 def test_noise_without_sources_fails():

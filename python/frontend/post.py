@@ -1,5 +1,6 @@
 """Figures that benches compute from their peaks: python -m frontend.post BENCH, in the run's folder."""
 
+import math
 import os
 import re
 import sys
@@ -30,8 +31,13 @@ def linearity(text):
     print(f"hg_peak_at_50pc_v = {high[-1]:.4f}")
 
 
-def noise(text, shown=6):
-    """The largest output noise sources, referred to the input in fC rms."""
+def device(source):
+    """The instance that a noise source belongs to: 'n.xdut.xshaper_hg.xopen.xrfn' for its resistor body."""
+    return re.sub(r"\.(n?sg13_lv_[np]mos|nr1|r1)(_.*)?$", "", source)
+
+
+def noise(text, shown=5):
+    """The largest noise sources by device, each referred to the input in fC rms (their squares add up)."""
     volts_per_pc = read_values(text, ["hg_volts_per_pc"])["hg_volts_per_pc"]
     sources = {}
     for name, value in re.findall(rf"(?m)^onoise_total_(\S.*?) = ({NUMBER})$", text):
@@ -39,9 +45,13 @@ def noise(text, shown=6):
     if not sources:
         raise MeasurementError("the log has no noise contributions")
     # The bare name of a device that has named sources holds no share of the total, so only the named ones count.
-    sources = {name: value for name, value in sources.items() if not any(other.startswith(name + "_") for other in sources)}
-    for name, value in sorted(sources.items(), key=lambda item: -item[1])[:shown]:
-        print(f"noise_source_fc = {value / volts_per_pc * 1000:.4f} {name}")
+    # Each share is in V rms, so shares add as squares.
+    devices = {}
+    for name, value in sources.items():
+        if not any(other.startswith(name + "_") for other in sources):
+            devices[device(name)] = devices.get(device(name), 0.0) + value ** 2
+    for name, square in sorted(devices.items(), key=lambda item: -item[1])[:shown]:
+        print(f"noise_source_fc = {math.sqrt(square) / volts_per_pc * 1000:.4f} {name}")
 
 
 def main(bench):
