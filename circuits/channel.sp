@@ -18,6 +18,9 @@ cwire_lg LG VSS 50f
 cwire_hgn HGN VSS 50f
 cwire_lgn LGN VSS 50f
 cwire_vcp VCP VSS 100f
+* FEED leaves the mirror at its edge and runs about 60 um of Metal3 to the trim's FEED track. Its load
+* slows the trim's split against the LG fingers, so it is kept as a wire of its own.
+cwire_feed FEED VSS 10f
 .ends channel_core
 
 .subckt channel IN OUTHG_P OUTHG_N OUTLG_P OUTLG_N B0 B1 B2 B3 B4 B5 VDD VSS

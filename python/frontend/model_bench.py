@@ -62,6 +62,7 @@ cwire_lg lg 0 50f
 cwire_hgn hgn 0 50f
 cwire_lgn lgn 0 50f
 cwire_vcp vcp 0 100f
+cwire_feed feed 0 10f
 
 * PMT anode
 ipmt anode 0 dc 0 ac 1
