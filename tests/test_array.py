@@ -104,8 +104,29 @@ def draw(plan, path):
     return path
 
 
-def figures_of(plan, tmp_path):
-    return array.measure(draw(plan, tmp_path / "mirror.gds"))
+NETLIST = """* mirror of the synthetic array
+.subckt mirror VDD DRAIN HG LG FEED VCP
+xdiode DIODE DRAIN VDD VDD sg13_lv_pmos w=10u l=1u ng=5
+xdiode_cas DRAIN VCP DIODE VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ drain first
+xhg HGS DRAIN VDD VDD sg13_lv_pmos w=10u l=1u ng=5
+xhg_cas HGS VCP HG VDD sg13_lv_pmos w=20u l=0.5u
++ ng=5
+xlg LGS DRAIN VDD VDD sg13_lv_pmos w=10u l=1u ng=5 m=2
+xlg_cas LG VCP LGS VDD sg13_lv_pmos w=20u l=0.5u ng=5 m=2
+xlg_dummy LG VDD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
+xfeed FEED DRAIN VDD VDD sg13_lv_pmos w=10u l=1u ng=5
+.ends mirror
+"""
+
+
+def netlist(tmp_path, text=NETLIST):
+    path = tmp_path / "mirror.spice"
+    path.write_text(text)
+    return path
+
+
+def figures_of(plan, tmp_path, text=NETLIST):
+    return array.measure(draw(plan, tmp_path / "mirror.gds"), netlist(tmp_path, text))
 
 
 # Unit centres sit at the middle of their finger gates, (4, 1) um from the finger origin. The D, H, L and F
@@ -137,7 +158,7 @@ def test_swap_moves_the_centroids(tmp_path):
 
 
 def test_bench_prints_the_figures(tmp_path, capsys):
-    assert array.main([str(draw(["LFS.", "DHLS"], tmp_path / "mirror.gds"))]) == 0
+    assert array.main([str(draw(["LFS.", "DHLS"], tmp_path / "mirror.gds")), str(netlist(tmp_path))]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["centroid_offset_um"]) == pytest.approx(14.1421, abs=1e-4)
     assert float(printed["lg_hg_moment_diff_pct"]) == pytest.approx(100.0, abs=1e-2)
@@ -154,6 +175,24 @@ def test_cascode_outside_a_unit_fails(tmp_path):
         figures_of(["LF.", "DHL", "..C"], tmp_path)
 
 
+def test_netlist_fingers(tmp_path):
+    assert array.netlist_fingers(netlist(tmp_path)) == {"D": 5, "H": 5, "L": 10, "F": 5}
+
+
+def test_netlist_that_disagrees_fails(tmp_path):
+    with pytest.raises(ArrayError, match="2 LG units of 5 in the GDS, but 15 LG fingers"):
+        figures_of(["LFS.", "DHLS"], tmp_path, NETLIST.replace("ng=5 m=2\nxlg_dummy", "ng=5 m=3\nxlg_dummy"))
+
+
+def test_garbled_netlist_fails(tmp_path):
+    with pytest.raises(ArrayError, match="no subcircuit mirror"):
+        array.netlist_fingers(netlist(tmp_path, "\x00\x17 garbled\n"))
+    with pytest.raises(ArrayError, match="ng or m is not a number"):
+        array.netlist_fingers(netlist(tmp_path, NETLIST.replace("ng=5 $", "ng=five $")))
+    with pytest.raises(ArrayError, match="no such netlist"):
+        array.netlist_fingers(tmp_path / "absent.spice")
+
+
 def test_missing_feed_fails(tmp_path):
     with pytest.raises(ArrayError, match="no net labelled FEED"):
         figures_of(["LDS", "DHL"], tmp_path)
@@ -162,7 +201,7 @@ def test_missing_feed_fails(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path, capsys):
-    assert array.main([str(tmp_path / "absent.gds")]) == 1
+    assert array.main([str(tmp_path / "absent.gds"), str(netlist(tmp_path))]) == 1
     assert "no such GDS" in capsys.readouterr().err
 
 
@@ -170,7 +209,7 @@ def test_garbled_gds_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream" * 40)
     with pytest.raises(ArrayError, match="unreadable"):
-        array.measure(garbled)
+        array.measure(garbled, netlist(tmp_path))
 
 
 def test_truncated_gds_fails(tmp_path):
@@ -178,7 +217,7 @@ def test_truncated_gds_fails(tmp_path):
     truncated = tmp_path / "truncated.gds"
     truncated.write_bytes(whole[: len(whole) // 2])
     with pytest.raises(ArrayError, match="unreadable"):
-        array.measure(truncated)
+        array.measure(truncated, netlist(tmp_path))
 
 
 def test_unlabelled_ports_fail(tmp_path):
@@ -188,7 +227,7 @@ def test_unlabelled_ports_fail(tmp_path):
     layout.clear_layer(layout.layer(*array.LABELS[2]))
     layout.write(str(path))
     with pytest.raises(ArrayError, match="no net labelled VDD, DRAIN, HG, LG, VCP"):
-        array.measure(path)
+        array.measure(path, netlist(tmp_path))
 
 
 def test_worst_offset_either_order():
@@ -217,7 +256,7 @@ def test_drawn_mirror():
     path = ROOT / "build/layout/mirror.gds"
     if not path.is_file():
         pytest.skip("build/layout/mirror.gds is not built (make layout-gds)")
-    result = array.measure(path)
+    result = array.measure(path, ROOT / "circuits/mirror.sp")
     # 760 diode, 380 HG, 45 LG and 5 FEED fingers, five to a unit
     assert {kind: figure.count for kind, figure in result.items()} == {"D": 152, "H": 76, "L": 9, "F": 1}
     assert all(math.isfinite(figure.offset) and figure.moment >= 0 for figure in result.values())

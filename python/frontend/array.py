@@ -263,6 +263,60 @@ def check_counts(placed, found):
                          f"units of {FINGERS} in the array")
 
 
+def netlist_fingers(path, cell="mirror"):
+    """Fingers of each kind in a SPICE netlist of the cell: on cascodes at VCP by the port on their
+    diffusion, FEED by its own."""
+    path = Path(path)
+    if not path.is_file():
+        raise ArrayError(f"{path}: no such netlist")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        text = raw.split(" $")[0].strip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+
+    fingers = {kind: 0 for kind in KINDS}
+    inside = seen = False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            seen = seen or inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        # instance: name, drain, gate, source, bulk, model, parameters
+        if not inside or head[0] not in "xm" or len(words) < 6 or "pmos" not in words[5].lower():
+            continue
+        drain, gate, source = (word.upper() for word in words[1:4])
+        values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            count = int(float(values.get("ng", "1"))) * int(float(values.get("m", "1")))
+        except ValueError:
+            raise ArrayError(f"{path}: {words[0]}: ng or m is not a number") from None
+        if gate == "VCP":
+            for port, kind in OUTPUTS.items():
+                if port in (drain, source):
+                    fingers[kind] += count
+        if "FEED" in (drain, source):
+            fingers["F"] += count
+    if not seen:
+        raise ArrayError(f"{path}: no subcircuit {cell}")
+    return fingers
+
+
+def check_netlist(placed, fingers, path):
+    for kind in KINDS:
+        count = sum(1 for unit in placed if unit.kind == kind)
+        if fingers[kind] != FINGERS * count:
+            raise ArrayError(f"{count} {TITLES[kind]} units of {FINGERS} in the GDS, but {fingers[kind]} {TITLES[kind]} "
+                             f"fingers in {path}")
+
+
 def figures(placed):
     """Count, centroid offset (um) and mean r^2 (um^2) of each kind about the array centre."""
     active = [unit for unit in placed if unit.kind in KINDS]
@@ -299,9 +353,11 @@ def moment_difference_pct(result):
     return abs(result["L"].moment - hg) / hg * 100
 
 
-def measure(path):
-    layout, top = read(path)
-    return figures(units(layout, top))
+def measure(gds, netlist):
+    layout, top = read(gds)
+    placed = units(layout, top)
+    check_netlist(placed, netlist_fingers(netlist), netlist)
+    return figures(placed)
 
 
 def report(result):
@@ -315,11 +371,11 @@ def report(result):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1:
-        print("usage: python3 -m frontend.array MIRROR.gds", file=sys.stderr)
+    if len(arguments) != 2:
+        print("usage: python3 -m frontend.array MIRROR.gds MIRROR.spice", file=sys.stderr)
         return 2
     try:
-        lines = report(measure(arguments[0]))
+        lines = report(measure(*arguments))
     except ArrayError as error:
         print(f"array: {error}", file=sys.stderr)
         return 1
