@@ -8,6 +8,7 @@ TYPICAL := typ_1p20V_27C
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet --no-cache-dir klayout
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check klayout
 
 # drawn cells, written to build/layout, and the merged extractions of the mirror and the trim
 MERGED := mirror trim conveyor replica
