@@ -156,6 +156,53 @@ source network is symmetric about both axes of the array.
 In the picture, the spare units are the ones without a Metal2 riser, and the centre unit has no cascode.
 `make layout-picture` renders it from the GDS.
 
+### Array measurement
+
+LVS compares counts, so it cannot see where a unit sits. An HG and an LG unit that change places keep every count,
+and both DRC and LVS pass. The placement is therefore measured from the GDS by
+`python/frontend/array.py`. It extracts the PMOS devices and the nets over Metal1 to Metal5 with KLayout, names the
+nets by the port labels, and finds every unit as a PCell of five 2u/1u fingers with a PCell of five 4u/0.5u cascodes
+right above it. A unit whose cascode has its gate on VCP is a diode, HG or LG unit by the port on the cascode's
+drain. The unit with FEED on its finger drain is the FEED unit, and a unit whose finger is all on VDD under an off
+cascode is a spare. Each unit sits at the centre of its finger gates, and the array centre is the middle of the
+bounding box of the diode, HG, LG and FEED units, so spares and dummy rows never move it. The measurement fails on a
+unit that fits none of these kinds, and when the fingers of a kind in the GDS's own netlist, or in the netlist it is
+given (the merged extraction in a sign-off run), differ from five times the units found.
+
+For each kind it prints the count, the distance of the centroid from the array centre and the mean r² about it. These
+figures are from the drawn layout, written by `make layout-gds` at commit eda06d4 and read by
+`PYTHONPATH=python python3 -m frontend.array build/layout/mirror.gds circuits/mirror.sp`:
+
+| Kind | Units | Centroid offset (um) | Mean r² (um²) |
+|---|---|---|---|
+| diode | 152 | 0.0000 | 3357.9 |
+| HG | 76 | 0.0000 | 3480.3 |
+| LG | 9 | 0.0000 | 2079.0 |
+| FEED | 1 | 0.0000 | 0.0 |
+
+The plan is point-symmetric, so every centroid falls on the centre. LG's mean r² is 40.26% short of HG's, because
+no LG unit sits in the outer ring.
+
+Two rows of `signoff/mirror.toml` judge the `array` bench:
+
+| Row | Figure | Limit | Today |
+|---|---|---|---|
+| array_centroid | largest centroid offset of the four kinds (um) | 0.5 | 0 |
+| array_moment | difference of LG's mean r² from HG's, in percent of HG's | 5 | 40.26 |
+
+A linear gradient puts its slope times the distance between two centroids on their ratio. With every centroid within
+0.5 um of the centre, two kinds are at most 1 um apart, which puts 10 ppm on the ratio under a gradient of 1% per mm.
+Two neighbouring units of one row that change places move the LG centroid by 0.91 um, so even the smallest swap
+fails the row. A bowl-shaped gradient puts its curvature times the difference of the mean r² on the ratio. Under a
+bowl of 1% from the centre to the outermost units (r² of about 7900 um²), a difference of 5% of HG's moment puts
+0.022% on the ratio, a fifth of the mirror_ratio_drift limit, and today's difference puts 0.18% on it. The moment row
+will be missed until LG is placed for it.
+
+The planted fault `tests/faults/mirror_units_swapped.patch` swaps the LG unit in column -6 of the third row above the
+centre with the HG unit to its right. In a copy of the project with the mirror schematic from before the HGN and LGN
+ports, the swapped layout passed DRC and LVS (`signoff run signoff/mirror.toml --only drc,lvs`), and the whole
+`signoff run signoff/mirror.toml` caught the fault by array_centroid at 0.9111 um.
+
 ## Trim
 
 The trim splits the FEED current of the mirror's five trim fingers between LG and DUMP. Its 127 split units
