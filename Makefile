@@ -19,8 +19,11 @@ layout: layout-gds
 	@for cell in $(MERGED); do $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # the drawn cells' GDS alone, which a planted layout fault rebuilds
+# The kit's PCell library writes its preprocessed modules to the temporary folder and removes them, so two
+# layout builds at once (two faults) break each other unless each has a temporary folder of its own.
 layout-gds:
-	$(PYTHON_EXE) layout/core.py build/layout
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py build/layout
 
 # picture of the drawn mirror for the layout description
 layout-picture: layout
