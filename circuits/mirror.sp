@@ -102,8 +102,7 @@ xlg_dummy7 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlg_dummy8 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlg_dummy9 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlg_dummy10 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xlg_dummy11 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xlg_dummy12 LG VDD VDD VDD sg13_lv_pmos w=140u l=0.5u ng=35
+xlg_dummy11 LG VDD VDD VDD sg13_lv_pmos w=144u l=0.5u ng=36
 
 * twin dummies
 * HGN and LGN are the shapers' other inputs. Each carries as much capacitance as its own output, from the
@@ -118,12 +117,6 @@ xhgn_dummy5 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xhgn_dummy6 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xhgn_dummy7 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xhgn_dummy8 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xhgn_dummy9 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xhgn_dummy10 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xhgn_dummy11 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xhgn_dummy12 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xhgn_dummy13 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xhgn_dummy14 HGN VDD VDD VDD sg13_lv_pmos w=100u l=0.5u ng=25
 
 xlgn_dummy0 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlgn_dummy1 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
@@ -138,7 +131,6 @@ xlgn_dummy9 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlgn_dummy10 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlgn_dummy11 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlgn_dummy12 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xlgn_dummy13 LGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
-xlgn_dummy14 LGN VDD VDD VDD sg13_lv_pmos w=100u l=0.5u ng=25
+xlgn_dummy13 LGN VDD VDD VDD sg13_lv_pmos w=124u l=0.5u ng=31
 
 .ends mirror

@@ -332,41 +332,56 @@ def replica(layout):
 # mirror array (um)
 SLOT = 8.2
 CASCODE_OFFSET = 1.25
-ROW = 9.9
+CASCODE_RISE = 3.7
+ROW = 10.9
 DUMMY_ROW = 6.4
 SPINE_PITCH = 1.5
 SPINE_WIDTH = 0.8
-SPINES = ["DIODE", "HGS", "LGS", "SENSE", "VCP", "HG", "LG", "DRAIN"]
-# VCP dips with the pulse, so what each output picks up from it must follow the finger count. LG runs
-# below HG, away from the cascode gates, to keep its VCP coupling under an eighth of HG's.
+SPINES = ["DIODE", "HGS", "SENSE", "VCP", "HG", "HGN", "LG", "LGN", "DRAIN"]
+
+# Metal3 tracks, centre and height from the bottom of the finger group. Each output and its twin lie
+# between 0.2 um VDD shields, so HG, HGN, LG and LGN see the same neighbours and never each other, VCP
+# or DRAIN. HG and HGN keep 0.35 um from their shields to carry less wiring. DRAIN runs over VCP and
+# is reached by Metal2 stubs from the diode cascodes.
 TRACKS = {
     "DIODE": (0.45, 0.32), "HGS": (1.0, 0.32), "LGS": (1.55, 0.32), "SENSE": (2.33, 0.4),
-    "DRAIN": (4.3, 0.8), "HG": (6.95, 0.8), "LG": (5.78, 0.8), "VCP": (7.83, 0.4),
+    "LGN": (3.71, 0.3), "LG": (4.63, 0.3), "HGN": (5.69, 0.3), "HG": (6.89, 0.3), "VCP": (8.03, 0.4),
+    "DRAIN": (8.82, 0.38),
 }
-SHIELD_TRACK = (5.04, 0.2)
+SHIELDS = [3.25, 4.17, 5.09, 6.29, 7.49]
+SHIELD_WIDTH = 0.2
 
 # drain strap extent of each net, from the bottom of the finger group
 STRAPS = {
     "DIODE": (0.15, 0.8), "HGS": (0.7, 1.3), "LGS": (1.25, 1.85),
-    "DRAIN": (3.65, 4.95), "HG": (6.4, 7.35), "LG": (5.1, 6.45),
+    "DRAIN": (7.25, 7.65), "LG": (4.34, 4.92), "HG": (6.6, 7.18),
 }
 TRUNK = 0.3
+# LG and LGN trunks share a gap between Metal4 VDD straps, either side of a VDD line
+TRUNK_OFFSET = 0.56
 SOURCE_TRACK = {"D": "DIODE", "H": "HGS", "L": "LGS"}
 DRAIN_TRACK = {"D": "DRAIN", "H": "HG", "L": "LG"}
-LG_DUMMY_ROWS = [123, 123, 123, 122]
+
+# Off cascodes of the unit's 4u/0.5u on the shaper inputs that the array leaves light, in rows from the
+# array outwards, each as (net, fingers under the array, fingers over it)
+DUMMY_ROWS = [("LG", 114, 113), ("LGN", 132, 131), ("LG", 114, 113), ("LGN", 131, 131), ("HGN", 171, 171)]
 
 
 def mirror_pattern(columns=19, rows=13):
     """Point-symmetric plan of the units, FEED at the centre, keyed by (column, row) from the centre.
 
-    The nine LG units are three mirrored pairs and a triangle whose own centroid is the centre. The
-    mirror image of that triangle is three spare units, so diode and HG can go in mirrored pairs.
+    The nine LG units are three mirrored pairs and a triangle whose own centroid is the centre, placed
+    so that their mean squared distance from the centre matches that of HG and the diode. The mirror
+    image of the triangle and three more pairs are spare units, so diode and HG can go in mirrored pairs.
     """
+    triangle = [(-9, -1), (5, -5), (4, 6)]
     plan = {(0, 0): "F"}
-    for column, row in [(-2, 0), (1, 1), (1, -1), (6, 3), (-6, -3), (-6, 3), (6, -3), (0, 5), (0, -5)]:
+    for column, row in triangle:
         plan[(column, row)] = "L"
-    for column, row in [(2, 0), (-1, -1), (-1, 1), (9, 6), (-9, -6), (-9, 6), (9, -6), (0, 6), (0, -6)]:
-        plan[(column, row)] = "S"
+        plan[(-column, -row)] = "S"
+    for pairs, kind in (([(6, 3), (8, 2), (-1, 2)], "L"), ([(-4, 2), (6, 4), (-8, 3)], "S")):
+        for column, row in pairs:
+            plan[(column, row)] = plan[(-column, -row)] = kind
     half = [(column, row) for row in range(rows // 2 + 1) for column in range(-(columns // 2), columns // 2 + 1)
             if (row > 0 or column > 0) and (column, row) not in plan]
     for index, (column, row) in enumerate(half):
@@ -416,8 +431,9 @@ def tie_dummy(drawing, finger, cascode, y_bar):
     d.box(METAL1, top_first - CONTACT / 2, cascode_bar[1], cascode_bar[0], cascode_bar[3])
 
 
-def mirror_unit(drawing, kind, x, y_bar, y_finger, y_cascode, tracks):
+def mirror_unit(drawing, kind, x, y_bar, y_finger, tracks):
     d = drawing
+    y_cascode = y_finger + CASCODE_RISE
     finger = Mos(d, x, y_finger, 10, 1, 5, "pmos")
     if kind == "S":
         cascode = Mos(d, x + CASCODE_OFFSET, y_cascode, 20, 0.5, 5, "pmos")
@@ -427,16 +443,16 @@ def mirror_unit(drawing, kind, x, y_bar, y_finger, y_cascode, tracks):
     for column in finger.columns[0::2]:
         d.box(METAL1, column - CONTACT / 2, y_bar, column + CONTACT / 2, finger.bottom + 0.01)
     if kind == "F":
-        strap = finger.strap(1, y_finger + 0.15, y_finger + 1.85)
+        finger.strap(1, y_finger + 0.15, y_finger + 1.85)
         gate_tap(d, finger.gates(), x - 0.5)
-        return strap
+        return finger
 
     # drain straps only as high as the unit's own track, so other nets' tracks never pass over them
     low, high = STRAPS[SOURCE_TRACK[kind]]
     finger.strap(1, y_finger + low, y_finger + high)
     gate_tap(d, finger.gates(), x - 0.5)
     cascode = Mos(d, x + CASCODE_OFFSET, y_cascode, 20, 0.5, 5, "pmos")
-    source = cascode.bottom_bar(0)
+    source = cascode.bottom_bar(0, drop=0.6)
     riser = finger.columns[3]
     d.box(METAL2, riser - 0.15, y_finger + (low + high) / 2, riser + 0.15, source[3])
     d.via1_row(riser - 0.15, riser + 0.15, (source[1] + source[3]) / 2)
@@ -445,9 +461,14 @@ def mirror_unit(drawing, kind, x, y_bar, y_finger, y_cascode, tracks):
     gate_tap(d, cascode.gates(), x + CASCODE_OFFSET - 0.5)
     for column in (finger.columns[2], finger.columns[4]):
         via2(d, column, tracks[SOURCE_TRACK[kind]])
-    for column in (cascode.columns[2], cascode.columns[4]):
-        for dy in (-0.21, 0.21):
-            via2(d, column, tracks[DRAIN_TRACK[kind]] + dy)
+    if kind == "D":
+        # stubs up across the gate bar to DRAIN, clear of the gate tap
+        for column in (cascode.columns[1], cascode.columns[5]):
+            d.box(METAL2, column - 0.15, y_finger + low, column + 0.15, tracks["DRAIN"] + 0.19)
+            via2(d, column, tracks["DRAIN"])
+    else:
+        for column in (cascode.columns[2], cascode.columns[4]):
+            via2(d, column, tracks[DRAIN_TRACK[kind]])
     return None
 
 
@@ -474,7 +495,10 @@ def mirror(layout):
         x = spine_left[net] if side == "left" else spine_right[net]
         return x, x + SPINE_WIDTH
 
+    spans = {}
+
     def track(net, y, height):
+        spans.setdefault(net, []).append(y)
         x1 = spine_box(net, "left")[0]
         x2 = spine_box(net, "right")[1]
         d.box(METAL3, x1, y - height / 2, x2, y + height / 2)
@@ -483,26 +507,31 @@ def mirror(layout):
             for dy in ((-0.21, 0.21) if height > 0.5 else (0.0,)):
                 via2(d, (a + b) / 2, y + dy)
 
-    # LGS and the array's LG stay inside the rows that hold LG units, joined on Metal4 trunks
+    # LGS, LG and LGN stay inside the rows that hold LG units, joined on Metal4 trunks
     lg_units = {}
     for (column, row), kind in plan.items():
         if kind == "L":
             lg_units.setdefault(row, []).append(first_slot + SLOT * (column + columns // 2))
+    assert 0 not in lg_units, "the centre row carries the FEED exit on the LGS track"
     reach = {"LGS": (2.91, 5.67), "LG": (CASCODE_OFFSET + 1.91, CASCODE_OFFSET + 3.67)}
+    reach["LGN"] = reach["LG"]
     levels = {}
 
     def trunk(net, row):
         if net == "LGS":
             return centre
-        return centre + SLOT if row > 0 else centre - SLOT
+        side = 1 if row > 0 else -1
+        return centre + side * (SLOT + (TRUNK_OFFSET if net == "LGN" else -TRUNK_OFFSET))
 
     def branch(net, row, y, height, slots):
-        x_trunk = trunk(net, row)
+        # LG and LGN branches both run to the farther of their two trunks, so they have the same length
+        ends = [trunk(net, row)] if net == "LGS" else [trunk("LG", row), trunk("LGN", row)]
         for slot in slots:
-            xs = [slot + offset for offset in reach[net]] + [x_trunk]
+            xs = [slot + offset for offset in reach[net]] + ends
             d.box(METAL3, min(xs) - 0.4, y - height / 2, max(xs) + 0.4, y + height / 2)
+        x_trunk = trunk(net, row)
         for dy in ((-0.21, 0.21) if height > 0.5 else (0.0,)):
-            d.box(VIA3, x_trunk - VIA / 2, y + dy - VIA / 2, x_trunk + VIA / 2, y + dy + VIA / 2)
+            via3(d, x_trunk, y + dy)
         levels.setdefault(x_trunk, []).append(y)
 
     vdd_levels = []
@@ -516,30 +545,46 @@ def mirror(layout):
         for x in straps + [strap_width / 2, width - strap_width / 2]:
             via_stack(d, x, y0 + 0.5, 4)
 
-    # LG input dummies, two rows under the array and two over it
-    def dummy_row(y0, count, level):
+    # off cascodes on one shaper input, a Metal3 track over their drains to the spines
+    def dummy_row(y0, net, count, level):
         vdd_bar(y0)
         y_device = y0 + 1.6
         x = round((centre - (count * 0.88 + 0.3) / 2) / 0.01) * 0.01
         row = Mos(d, x, y_device, 4 * count, 0.5, count, "pmos")
         for column in row.columns[0::2]:
             d.box(METAL1, column - CONTACT / 2, y0 + 0.99, column + CONTACT / 2, y_device + 0.01)
-        strap = row.strap(1, y_device + 0.15, y_device + 3.85)
+        row.strap(1, y_device + 0.15, y_device + 3.85)
         for column in row.columns[2:-1:4]:
             for dy in (-0.21, 0.21):
                 via2(d, column, y_device + 2.0 + dy)
-        track("LG", y_device + 2.0, 0.8)
-        branch("LG", level, y_device + 2.0, 0.8, [])
+        track(net, y_device + 2.0, 0.8)
+        if net != "HGN":
+            branch(net, level, y_device + 2.0, 0.8, [])
         bar = row.gates()
         first = row.columns[0]
         d.box(METAL1, first - CONTACT / 2, row.top - 0.01, first + CONTACT / 2, bar[3])
         d.box(METAL1, first - CONTACT / 2, bar[1], bar[0], bar[3])
-        return strap
+
+    # a row of the unit's own finger and cascode, every terminal on VDD
+    def unit_dummy_row(y0):
+        vdd_bar(y0)
+        y_finger = y0 + 1.6
+        for x in (row_left, right_dummy):
+            finger = Mos(d, x, y_finger, 4, 1, 2, "pmos")
+            cascode = Mos(d, x + 0.5, y_finger + CASCODE_RISE, 8, 0.5, 2, "pmos")
+            tie_dummy(d, finger, cascode, y0 + 0.99)
+        for column in range(columns):
+            mirror_unit(d, "S", first_slot + SLOT * column, y0 + 0.99, y_finger, None)
+
+    below = [(net, count) for net, count, _ in DUMMY_ROWS][::-1]
+    above = [(net, count) for net, _, count in DUMMY_ROWS]
 
     y = 0.0
-    for count in LG_DUMMY_ROWS[:2]:
-        dummy_row(y, count, -rows)
+    for net, count in below:
+        dummy_row(y, net, count, -rows)
         y += DUMMY_ROW
+    unit_dummy_row(y)
+    y += ROW
     array_bottom = y
 
     # units, one row of the plan at a time
@@ -547,7 +592,6 @@ def mirror(layout):
     for row in range(-(rows // 2), rows // 2 + 1):
         y0 = y
         y_finger = y0 + 1.6
-        y_cascode = y_finger + 3.5
         vdd_bar(y0)
         tracks = {net: y_finger + offset for net, (offset, _) in TRACKS.items()}
         for net, (offset, height) in TRACKS.items():
@@ -555,45 +599,70 @@ def mirror(layout):
                 track(net, y_finger + offset, height)
             elif row in lg_units:
                 branch(net, row, y_finger + offset, height, lg_units[row])
-        # VDD shield between DRAIN and the output tracks
-        shield = y_finger + SHIELD_TRACK[0]
-        d.box(METAL3, 0.0, shield - SHIELD_TRACK[1] / 2, width, shield + SHIELD_TRACK[1] / 2)
+        for offset in SHIELDS:
+            d.box(METAL3, 0.0, y_finger + offset - SHIELD_WIDTH / 2, width, y_finger + offset + SHIELD_WIDTH / 2)
         for x in (row_left, right_dummy):
             finger = Mos(d, x, y_finger, 4, 1, 2, "pmos")
-            cascode = Mos(d, x + 0.5, y_cascode, 8, 0.5, 2, "pmos")
+            cascode = Mos(d, x + 0.5, y_finger + CASCODE_RISE, 8, 0.5, 2, "pmos")
             tie_dummy(d, finger, cascode, y0 + 0.99)
         for column in range(-(columns // 2), columns // 2 + 1):
             x = first_slot + SLOT * (column + columns // 2)
-            strap = mirror_unit(d, plan[(column, row)], x, y0 + 0.99, y_finger, y_cascode, tracks)
-            feed = strap or feed
+            unit = mirror_unit(d, plan[(column, row)], x, y0 + 0.99, y_finger, tracks)
+            feed = unit or feed
+        if row == 0:
+            feed_y = tracks["LGS"]
         y += ROW
     array_top = y
 
-    for count in LG_DUMMY_ROWS[2:]:
-        dummy_row(y, count, rows)
+    unit_dummy_row(y)
+    y += ROW
+    for net, count in above:
+        dummy_row(y, net, count, rows)
         y += DUMMY_ROW
     vdd_bar(y)
     top = y + 1.0
     for x, ys in levels.items():
         d.box(METAL4, x - TRUNK / 2, min(ys) - 0.4, x + TRUNK / 2, max(ys) + 0.4)
 
+    # VDD line between the LG and LGN trunks of each side, tied to every VDD bar it crosses
+    for side in (1, -1):
+        ends = [y for net in ("LG", "LGN") for y in levels[trunk(net, side)]]
+        low, high = min(ends) - 0.4, max(ends) + 0.4
+        x = centre + side * SLOT
+        d.box(METAL4, x - 0.1, low, x + 0.1, high)
+        for y_bar in vdd_levels:
+            if low + 0.3 < y_bar < high - 0.3:
+                via3(d, x, y_bar)
+
+    # FEED exit: from the centre unit's drain strap along the centre row's LGS track, then down the
+    # free half of the gap right of the centre to a Metal3 pad under the array
+    feed_x = centre + SLOT
+    feed_pad = -4.6
+    for column in (feed.columns[4],):
+        via2(d, column, feed_y)
+    d.box(METAL3, feed.columns[4] - 0.4, feed_y - 0.16, feed_x + 0.4, feed_y + 0.16)
+    via3(d, feed_x, feed_y)
+    d.box(METAL4, feed_x - TRUNK / 2, feed_pad - 0.3, feed_x + TRUNK / 2, feed_y + 0.3)
+    via3(d, feed_x, feed_pad)
+    d.box(METAL3, feed_x - 0.4, feed_pad - 0.3, feed_x + 0.4, feed_pad + 0.3)
+
     # spines, and the DRAIN gate sense joined to the diode drains at one point under the array
     force_y, sense_y = -2.0, -3.4
+    # each spine only as long as its tracks need
     for net in SPINES:
-        if net == "LGS":
-            continue
-        low = {"DRAIN": force_y - 0.4, "SENSE": sense_y - 0.2}.get(net, 0.0)
+        low = {"DRAIN": force_y - 0.4, "SENSE": sense_y - 0.2}.get(net, min(spans[net]) - 0.5)
         for side in ("left", "right"):
             a, b = spine_box(net, side)
-            d.box(METAL2, a, low, b, top)
+            d.box(METAL2, a, low, b, max(spans[net]) + 0.5)
 
-    # VDD line between the DRAIN and LG spines
-    for side in ("left", "right"):
-        inner, outer = spine_box("LG", side), spine_box("DRAIN", side)
-        x = (max(inner[0], outer[0]) + min(inner[1], outer[1])) / 2
-        d.box(METAL2, x - 0.1, 0.0, x + 0.1, top)
-        for y_bar in vdd_levels:
-            d.box(VIA1, x - VIA / 2, y_bar - VIA / 2, x + VIA / 2, y_bar + VIA / 2)
+    # VDD lines between the spines from VCP outwards, so no output spine lies next to another signal
+    for inner, outer in zip(SPINES[3:], SPINES[4:]):
+        for side in ("left", "right"):
+            a, b = spine_box(inner, side), spine_box(outer, side)
+            x = (max(a[0], b[0]) + min(a[1], b[1])) / 2
+            d.box(METAL2, x - 0.1, 0.0, x + 0.1, top)
+            for y_bar in vdd_levels:
+                d.box(VIA1, x - VIA / 2, y_bar - VIA / 2, x + VIA / 2, y_bar + VIA / 2)
     d.box(METAL3, spine_box("DRAIN", "left")[0], force_y - 0.4, spine_box("DRAIN", "right")[1], force_y + 0.4)
     d.box(METAL3, spine_box("SENSE", "left")[0], sense_y - 0.2, spine_box("SENSE", "right")[1], sense_y + 0.2)
     for net, y_bus, pair in (("DRAIN", force_y, (-0.21, 0.21)), ("SENSE", sense_y, (0.0,))):
@@ -611,7 +680,8 @@ def mirror(layout):
         d.box(METAL4, x - 3.0, -5.0, x + 3.0, top + 4.0)
     for x1 in (0.0, width - strap_width):
         d.box(METAL4, x1, -5.0, x1 + strap_width, top + 4.0)
-    d.box(METAL4, 0.0, -5.0, width, -4.0)
+    d.box(METAL4, 0.0, -5.0, feed_x - 0.6, -4.0)
+    d.box(METAL4, feed_x + 0.6, -5.0, width, -4.0)
     d.box(METAL4, 0.0, top + 3.0, width, top + 4.0)
     d.box(NWELL, row_left - 1.0, -0.5, row_right + 1.0, top + 0.5)
 
@@ -619,10 +689,10 @@ def mirror(layout):
     d.label(METAL1_LABEL, "VDD", strap_width / 2, (array_bottom + array_top) / 2)
     d.label(METAL3_LABEL, "DRAIN", centre, force_y)
     middle = (array_bottom + array_top) / 2
-    for net in ("HG", "LG", "VCP"):
+    for net in ("HG", "LG", "VCP", "HGN", "LGN"):
         a, b = spine_box(net, "left")
         d.label(METAL2_LABEL, net, (a + b) / 2, middle)
-    d.label(METAL2_LABEL, "FEED", (feed[0] + feed[2]) / 2, (feed[1] + feed[3]) / 2)
+    d.label(METAL3_LABEL, "FEED", feed_x, feed_pad)
     return d
 
 

@@ -4,7 +4,12 @@ import sys
 from collections import defaultdict
 
 FINGERS = {"diode": 760, "hgs": 380, "lgs": 45}
-PAIRS = [("DRAIN", "HG"), ("DRAIN", "LG"), ("HG", "LG"), ("hgs", "lgs")]
+PAIRS = [
+    ("HG", "VCP"), ("HGN", "VCP"), ("LG", "VCP"), ("LGN", "VCP"),
+    ("HG", "VDD"), ("HGN", "VDD"), ("LG", "VDD"), ("LGN", "VDD"),
+    ("DRAIN", "HG"), ("DRAIN", "HGN"), ("DRAIN", "LG"), ("DRAIN", "LGN"),
+    ("HG", "HGN"), ("LG", "LGN"), ("HG", "LG"), ("HGN", "LGN"), ("hgs", "lgs"), ("diode", "hgs"),
+]
 
 
 def read(path):
