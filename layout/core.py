@@ -344,7 +344,7 @@ SPINES = ["DIODE", "HGS", "SENSE", "VCP", "HG", "HGN", "LG", "LGN", "DRAIN"]
 # or DRAIN. HG and HGN keep 0.35 um from their shields to carry less wiring. DRAIN runs over VCP and
 # is reached by Metal2 stubs from the diode cascodes.
 TRACKS = {
-    "DIODE": (0.45, 0.32), "HGS": (1.0, 0.32), "LGS": (1.55, 0.32), "SENSE": (2.33, 0.4),
+    "DIODE": (0.4, 0.32), "HGS": (1.0, 0.2), "LGS": (1.6, 0.2), "SENSE": (2.33, 0.4),
     "LGN": (3.71, 0.3), "LG": (4.63, 0.3), "HGN": (5.69, 0.3), "HG": (6.89, 0.3), "VCP": (8.03, 0.4),
     "DRAIN": (8.82, 0.38),
 }
@@ -640,7 +640,7 @@ def mirror(layout):
     feed_pad = -4.6
     for column in (feed.columns[4],):
         via2(d, column, feed_y)
-    d.box(METAL3, feed.columns[4] - 0.4, feed_y - 0.16, feed_x + 0.4, feed_y + 0.16)
+    d.box(METAL3, feed.columns[4] - 0.4, feed_y - 0.1, feed_x + 0.4, feed_y + 0.1)
     via3(d, feed_x, feed_y)
     d.box(METAL4, feed_x - TRUNK / 2, feed_pad - 0.3, feed_x + TRUNK / 2, feed_y + 0.3)
     via3(d, feed_x, feed_pad)

@@ -22,6 +22,7 @@ def merge(lines):
     current and loads no node.
     """
     devices, kept, order = {}, [], []
+    shorted = 0
     for line in lines:
         words = line.split()
         if not words or words[0][0] not in "Xx" or len(words) < 6 or not words[5].startswith("sg13_lv_"):
@@ -30,6 +31,7 @@ def merge(lines):
         drain, gate, source, bulk, model = words[1:6]
         sizes = dict(word.split("=", 1) for word in words[6:])
         if len({drain, gate, source, bulk}) == 1:
+            shorted += 1
             continue
         key = (frozenset((drain, source)), gate, bulk, model, sizes["w"], sizes["l"])
         if key not in devices:
@@ -59,7 +61,7 @@ def merge(lines):
                 f"Xmerged{len(merged)} {' '.join(device['nets'])} {device['model']} w={device['w'] * share * 1e6:.6g}u "
                 f"l={device['l']} ng={fingers} ad={device['ad'] * share * 1e12:.6g}p as={device['as'] * share * 1e12:.6g}p "
                 f"pd={device['pd'] * share * 1e6:.6g}u ps={device['ps'] * share * 1e6:.6g}u {extra}".rstrip())
-    return kept, merged
+    return kept, merged, shorted
 
 
 def main():
@@ -68,13 +70,14 @@ def main():
         lines = handle.read().splitlines()
     if any(line.startswith("+") for line in lines):
         sys.exit(f"{source}: continuation lines are not expected in a Magic netlist")
-    kept, merged = merge(lines)
+    kept, merged, shorted = merge(lines)
     header = kept.index(next(line for line in kept if line.lower().startswith(".subckt")))
     name = kept[0].lstrip("* ").split(",")[0]
     text = [f"* {name}, parallel fingers merged from {source}"] + kept[1:header + 1] + merged + kept[header + 1:]
     with open(target, "w") as handle:
         handle.write("\n".join(text) + "\n")
-    print(f"{target}: {len(merged)} MOS devices from {sum(1 for line in lines if line[:1] in 'Xx')} devices")
+    count = sum(1 for line in lines if line[:1] in "Xx")
+    print(f"{target}: {len(merged)} MOS devices from {count} devices, {shorted} shorted dummy fingers left out")
 
 
 if __name__ == "__main__":
