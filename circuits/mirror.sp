@@ -88,9 +88,9 @@ xfeed FEED DRAIN VDD VDD sg13_lv_pmos w=10u l=1u ng=5
 
 * LG input dummies
 * Off cascodes on LG make up the drain capacitance of the fingers that HG has more, so both
-* shaper inputs see the same loop gain. An off cascode carries less than an on one, so the
-* count (491, not 335) matches the two input capacitances at typical, which the conductance
-* bench prints.
+* shaper inputs see the same loop gain. The count (454) is set on the extracted core, where the
+* HG track and the off cascodes' own rows and tracks count as well, so that the conductance
+* bench reads the same capacitance on all four shaper inputs.
 xlg_dummy0 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlg_dummy1 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xlg_dummy2 LG VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
@@ -106,8 +106,9 @@ xlg_dummy11 LG VDD VDD VDD sg13_lv_pmos w=144u l=0.5u ng=36
 
 * twin dummies
 * HGN and LGN are the shapers' other inputs. Each carries as much capacitance as its own output, from the
-* same off cascodes as the LG dummies (557 off stand for the 380 on of HG, as 491 do for 335 above), so the
-* CM error that a shaper leaves on its inputs stays common mode and the supply reaches both inputs alike.
+* same off cascodes as the LG dummies, so the CM error that a shaper leaves on its inputs stays common mode
+* and the supply reaches both inputs alike. HGN needs only 342, because its twin tracks in the array
+* already match the HG wiring; LGN takes 525, as its twins match only the short LG branches.
 xhgn_dummy0 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xhgn_dummy1 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38
 xhgn_dummy2 HGN VDD VDD VDD sg13_lv_pmos w=152u l=0.5u ng=38

@@ -74,82 +74,142 @@ Every sink of the conveyor, the replica and the VBN reference in the bias is bui
 The mirror is one array of 13 rows by 19 units. A unit is five 2u/1u fingers (one pmos PCell) with its five 4u/0.5u
 cascode fingers in a second PCell right above it, so every finger has its own cascode beside it. The array holds 152
 diode units, 76 HG, 9 LG, the FEED unit and 9 spare units, and the plan is point-symmetric about the FEED unit at
-the centre:
+the centre (top row first):
 
 ```
-SHDDHDDHDSDHDDHDDHS
-HDDHDDHDDLHDDHDDHDD
-DHDDHDDHDDHDDHDDHDD
-HDDLHDDHDDHDDHDLDHD
-DHDDHDDHDDHDDHDDHDD
-HDDHDDHDSDLHDDHDDHD
-DDHDDHDLDFDSDHDDHDD
-DHDDHDDHSDLDHDDHDDH
-DDHDDHDDHDDHDDHDDHD
-DHDLDHDDHDDHDDHLDDH
-DDHDDHDDHDDHDDHDDHD
-DDHDDHDDHLDDHDDHDDH
-SHDDHDDHDSDHDDHDDHS
+DDHDDHDDHDDHDLDHDDH
+DDHDSDHDDHDDHDDHDDH
+DDHDDHDDHDDHDDHSDDH
+DSHDDHDDHDDHDDHLDDH
+DDHDDSHDLDHDDHDDHLD
+DDHDDHDDHDDHDDHDDHS
+HDDHDDHDDFDDHDDHDDH
+LHDDHDDHDDHDDHDDHDD
+DLHDDHDDHDLDHSDDHDD
+HDDLHDDHDDHDDHDDHSD
+HDDSHDDHDDHDDHDDHDD
+HDDHDDHDDHDDHDLDHDD
+HDDHDSDHDDHDDHDDHDD
 ```
 
 Diode (D) and HG (H) units come in mirrored pairs, D D H along the upper half, so each row holds about the same share
-of both. LG has an odd count, so six LG units are mirrored pairs and the other three form a triangle around the
-centre whose own centroid is the centre. The mirror image of that triangle, and three more pairs at the edges, are
-spare units (S). Diode, HG, LG and FEED therefore share one centroid exactly, which `mirror_pattern()` in the script
-can be checked against. The FEED unit has no cascode, because its cascodes are the trim's split units.
+of both. LG has an odd count, so six LG units are mirrored pairs and the other three form a triangle whose own
+centroid is the centre. The mirror image of that triangle, and three more pairs, are spare units (S). Diode, HG, LG
+and FEED therefore share one centroid exactly. The LG units are also placed so that their mean squared distance from
+the centre matches that of the other kinds, which cancels a bowl-shaped gradient as well as a linear one. With the
+unit pitch of 8.2 um by 10.9 um, `mirror_pattern()` gives a mean r² of 3663 um² for the diode, 3698 for HG and 3688
+for LG (the earlier plan had 2079 for LG against 3480 for HG). No LG unit is in the centre row, which carries the FEED
+exit. The FEED unit has no cascode, because its cascodes are the trim's split units.
 
-Spare units and the two-finger dummies at both ends of every row (finger and cascode) have gate, source and drain on
-VDD, so LVS drops them as shorted dummies. The 491 LG input dummies are off 4u/0.5u cascodes in four rows of their
-own, two under the array and two over it (123, 123, 123 and 122 fingers), with their drains on LG.
+A full row of unit dummies (19 units of the unit's own finger and cascode) lies directly under and over the array,
+so the outer rows see the same neighbours as the inner ones. These dummies, the spare units and the two-finger
+dummies at both ends of every row have gate, source and drain on VDD, and LVS drops them as shorted dummies.
+
+### Input dummies
+
+Each shaper holds its two inputs at VCM, so any capacitance difference between them turns the CM loop's error, VCP
+and the supply into differential signal. The array sets HG's capacitance, and off 4u/0.5u cascodes (gate and source
+on VDD) bring the other three inputs up to it: 454 on LG, 342 on HGN and 525 on LGN. They stand in rows of their own,
+five under the array and five over it, from the array outwards LG, LGN, LG, LGN and HGN, each row with a 0.8 um
+Metal3 track over its drains. The counts were set on the extracted core with the conductance bench
+(`signoff sim signoff/frontend.toml conductance --corner CORNER` on the drawn conveyor, mirror, trim and replica):
+
+| Corner | HG (pF) | LG (pF) | HGN (pF) | LGN (pF) | Spread (pF) | HG to HGN (fF) |
+|---|---:|---:|---:|---:|---:|---:|
+| typ_1p20V_27C | 1.770 | 1.776 | 1.776 | 1.776 | 0.006 | 3.9 |
+| slow_1p14V_85C | 1.823 | 1.809 | 1.796 | 1.807 | 0.026 | 3.9 |
+| slow_1p14V_m20C | 1.779 | 1.793 | 1.787 | 1.793 | 0.015 | 3.9 |
+| fast_1p26V_m20C | 1.743 | 1.749 | 1.758 | 1.750 | 0.015 | 3.9 |
+
+The spread stays well inside the 0.1 pF of the input_cap_balance row. An off cascode does not weigh what an on one
+does, and HGN's twin tracks already carry as much wire as HG's, so the counts are not finger ratios.
 
 ### Wiring
 
 Each row starts with an ntap1 strip under a VDD bar of Metal1 and Metal3, which ties the n-well to VDD in every row.
 The finger sources drop to that bar, the finger drains go through Via1 to a Metal2 strap, and a Metal2 riser carries
-them up to the source bar of the unit's own cascode. Horizontal Metal3 tracks run over the rows, one per net, and
-each unit drops Via2 onto its own:
+them up to the source bar of the unit's own cascode. Horizontal Metal3 tracks run over the rows, and each unit drops
+Via2 onto its own. From the bottom of a row:
 
-| Track | Over | Net | Rows |
-|---|---|---|---|
-| DIODE, HGS | finger drains | finger drain of each kind | every row |
-| LGS | finger drains | finger drain of LG units | rows with LG units, from the unit to the centre |
-| SENSE | finger gate bars | DRAIN, gate side | every row |
-| DRAIN | cascode drains | cascode drain of diode units | every row |
-| VDD shield | cascode drains | VDD | every row, between DRAIN and LG |
-| LG | cascode drains | cascode drain of LG units | rows with LG units, from the unit to its LG trunk |
-| HG | cascode drains | cascode drain of HG units | every row |
-| VCP | cascode gate bars | VCP | every row |
+| Track | Width (um) | Net | Rows |
+|---|---:|---|---|
+| DIODE | 0.32 | finger drain of diode units | every row |
+| HGS | 0.2 | finger drain of HG units | every row |
+| LGS | 0.2 | finger drain of LG units | rows with LG units, from the unit to the centre |
+| SENSE | 0.4 | DRAIN, gate side | every row |
+| VDD shield | 0.2 | VDD | every row |
+| LGN | 0.3 | twin of LG | rows with LG units, beside each LG branch |
+| VDD shield | 0.2 | VDD | every row |
+| LG | 0.3 | cascode drain of LG units | rows with LG units, from the unit to its LG trunk |
+| VDD shield | 0.2 | VDD | every row |
+| HGN | 0.3 | twin of HG | every row |
+| VDD shield | 0.2 | VDD | every row |
+| HG | 0.3 | cascode drain of HG units | every row |
+| VDD shield | 0.2 | VDD | every row |
+| VCP | 0.4 | cascode gates | every row |
+| DRAIN | 0.38 | cascode drain of diode units | every row |
 
-HG runs next to VCP and LG two tracks away from it. VCP dips with every pulse (13.5 mV at 5 pC at typical), and the
-cascodes' own capacitance carries that dip into each output in proportion to its fingers, so the wiring must do the
-same. With LG next to VCP it coupled 50 fF against HG's 140 fF and bent the ratio flatness to 0.4%. Now LG has 9.6 fF
-to VCP and HG 454 fF. The runs are in the failure note on the mirror array, under Ratio flatness on the redrawn wiring.
+Every output and its twin lie between two VDD shields, under the same Metal4 VDD straps, and are as long as each
+other, so HG and HGN (LG and LGN) see the same surroundings and only 3.9 fF (10 fF) of each other. HG and HGN keep
+0.35 um from their shields, the others 0.21 um, because HG's wiring is what the other three inputs must match. DRAIN
+runs over VCP, and the diode cascodes reach it by Metal2 stubs across their gate bars, so no input track lies next
+to DRAIN or VCP. The Metal2 drain straps of a unit cover only the height of the unit's own track.
 
-The Metal2 drain straps of a unit cover only the height of the unit's own track, in the finger and in the cascode,
-so the tracks of other nets pass over the Metal1 contact columns rather than over a strap. The full-width tracks land
-on vertical Metal2 spines, one per net on each side, so every row is fed from both ends. The diode current flows to
-DRAIN through the DRAIN spines, while the finger gates hang on the SENSE spines, which carry no DC current. The two
+The full-width tracks land on vertical Metal2 spines, one per net on each side, so every row is fed from both ends.
+From the array outwards the spines are DIODE, HGS, SENSE, VCP, HG, HGN, LG, LGN and DRAIN, with a 0.2 um VDD line
+between every two from VCP on, and each spine is only as long as its tracks need. The diode current flows to DRAIN
+through the DRAIN spines, while the finger gates hang on the SENSE spines, which carry no DC current. The two
 networks join at one point, the middle of the DRAIN bus under the array, so the IR drop of the diode current never
 reaches a gate.
 
-LGS and the array's share of LG are short branches rather than tracks. LG carries an eighth of HG's current, so a
-fixed wire on LGS slows the LG cascode more than the HG one, and a full-width LG track would couple to DRAIN as much
-as the HG track does. The LGS branches meet a Metal4 trunk at the centre of the array. The LG branches of the upper
-half meet a Metal4 trunk one slot right of the centre, which goes on up to the two LG dummy rows over the array. Those
-of the centre row and the lower half meet its point image one slot left of the centre, which goes down to the dummy
-rows under the array, and the dummy rows' LG tracks reach the LG spines. The trunks run in the 2.2 um gaps between the
-Metal4 VDD straps. A Metal2 VDD line runs between the DRAIN and LG spines on each side.
+LGS, LG and LGN are short branches rather than tracks. The LGS branches meet a Metal4 trunk at the centre of the
+array. LG and LGN share the gap between Metal4 VDD straps one slot right of the centre for the upper half and one
+slot left of it for the lower half, each trunk 0.56 um either side of a VDD line in the middle of the gap. Every LG
+branch and its LGN twin run to the farther of the two trunks, so they have the same length. The trunks go on to the
+input dummy rows, whose tracks reach the LG and LGN spines.
+
+FEED leaves the centre unit on the LGS track of the centre row, which holds no LG unit, rises to Metal4 in the gap
+one slot right of the centre and runs down that gap, which no LG trunk uses in the lower half, to a Metal3 pad under
+the array. The bottom Metal4 VDD rail is cut there, so the route can go on to the trim.
 
 VDD comes in on Metal1, Metal3 and Metal4 straps at both sides and on a 6 um Metal4 strap over every gap between
 units, each stacked down to the VDD bar of every row. Every unit is then fed from the straps on its two sides, and the
 source network is symmetric about both axes of the array.
 
+The wire capacitance of each net and pair in build/merged/mirror.spice (the sum of the C elements, from `python3
+layout/wirecap.py`), against the drawing before the twins:
+
+| Net or pair | Before (fF) | Now (fF) |
+|---|---:|---:|
+| HG | 1027 | 979 |
+| HGN | | 1147 |
+| LG | 649 | 828 |
+| LGN | | 867 |
+| FEED | 3 | 23 |
+| diode (760 fingers) | 1506 (1.98 a finger) | 1334 (1.76 a finger) |
+| hgs (380 fingers) | 1145 (3.00 a finger) | 952 (2.51 a finger) |
+| lgs (45 fingers) | 150 (3.35 a finger) | 168 (3.74 a finger) |
+| HG to VCP | 454 | 54.0 |
+| LG to VCP | 9.6 | 6.4 |
+| HG to VDD | 288 | 802 |
+| HGN to VDD | | 1099 |
+| DRAIN to HG | 32.5 | 15.9 |
+| DRAIN to HGN | | 8.1 |
+| HG to LG | 53.0 | 0.9 |
+| hgs to lgs | 52.4 | 46.4 |
+| diode to hgs | | 321 |
+
+HG now couples to VCP within its finger share (380/45 of LG's 6.4 fF is 54 fF), and what is left of it is the HG
+cascodes' own straps over their gates. HGN reaches 7.3 fF to VCP and 1.1 pF to VDD, more than HG, since its dummy
+rows add their own tracks. The capacitance per finger of the cascode-source nodes is not yet equal (see the failure
+notes on the mirror array).
+
 | Port | Layer | Where |
 |---|---|---|
 | VDD | Metal1 | left VDD strap |
 | DRAIN | Metal3 | middle of the DRAIN bus under the array |
-| HG, LG, VCP | Metal2 | left spine of each |
-| FEED | Metal2 | drain strap of the centre unit |
+| HG, LG, HGN, LGN, VCP | Metal2 | left spine of each |
+| FEED | Metal3 | pad at the end of the FEED exit, under the array |
 
 ![drawn mirror, diffusion, poly, Metal1 and Metal2](plots/mirror_array.png)
 
@@ -219,19 +279,21 @@ fingers and the series segments before it compares them with the schematic.
 |---|---|---|---|---|---|
 | conveyor | 3 | 38 | 36 | 2 | 2343 |
 | replica | 7 | 49 | 29 | 20 | 7016 |
-| mirror | 8 | 3060 | 3060 | 0 | 32025 |
+| mirror | 98 | 4286 | 4286 | 0 | 47006 |
 | trim | 85 | 545 | 545 | 0 | 12659 |
 
-Of the mirror's 3060 devices, 2866 are the schematic's fingers and 194 are shorted dummies (90 in the spare units, 104
-at the row ends). Simulated as Magic writes it, the mirror_gain bench took 36.5 s of ngspice at typical against
+Of the mirror's 4286 devices (from `make layout`, which prints the count as it merges), 3696 are the schematic's
+fingers and 590 are shorted dummies (90 in the spare units, 120 at the row ends and 380 in the two rows of unit
+dummies). Simulated as Magic writes it, the first drawing of the mirror (3060 devices) took 36.5 s of ngspice in the
+mirror_gain bench at typical against
 0.45 s for the schematic, so the mirror is signed off on its own merged netlist. `layout/merge.py` reads
 `build/extracted/mirror.spice` and writes `build/merged/mirror.spice`, which the `extracted` key of
 `signoff/mirror.toml` names. Magic's netlist comes from `signoff extract layout/magic.toml mirror`, a configuration
 without that key, because with it `signoff extract` copies the project's own netlist instead. It joins fingers with the same nets, model, finger width and length into one device
 with `ng` fingers, sums their junction areas and perimeters (swapping drain and source figures where Magic wrote a
 finger the other way round), and leaves out fingers whose four terminals are on one net. Every wire capacitance is
-kept as extracted (6643 fF). The merged netlist has 8 devices, matches the schematic in `signoff run`, and runs the
-same bench in 0.9 s.
+kept as extracted (8998 fF). The merged netlist has 100 devices, written as devices of at most 38 fingers as in the
+schematic, and matches the schematic in `signoff run`.
 
 The trim's 545 devices are its 127 split units, the four end dummies, 126 fingers each of NMOS pass device, PMOS
 pass device and bleeder, 12 pull-ups and 24 buffer devices. The same `make layout` merges them into
@@ -256,33 +318,34 @@ at 12.5 uA, as the bias does, and VG or VCN from a copy of the bias block's own 
 | conveyor_sink_current (%, against 100 uA) | -5 to 5 | -1.35 | 0.02 | -3.24 | -2.76 |
 | replica_sink_currents, HG (%, against 50 uA) | -10 to 10 | -3.87 | -2.47 | -5.25 | -5.26 |
 | replica_sink_currents, LG (%, against 6.25 uA) | -10 to 10 | -1.82 | 1.15 | -3.85 | -3.71 |
-| mirror_ratio_drift (%) | -0.1 to 0.1 | -1.0e-8 | -4.0e-9 | -7.2e-9 | -1.8e-8 |
+| mirror_ratio_drift (%) | -0.1 to 0.1 | -1.1e-8 | -4.1e-9 | -7.7e-9 | -1.8e-8 |
 | trim_share_error (LSB, codes 63, 32, 0) | -0.5 to 0.5 | -0.013 to 0.006 | -0.019 to 0.008 | -0.009 to 0.004 | -0.010 to 0.004 |
 
-These are from the `.ci/run` of commit fb39203, each on its cell's extraction (the mirror and trim benches take VCP
+These are from the `.ci/run` of commit fb39203, each on its cell's extraction, except the mirror's row, which is from
+`signoff run signoff/mirror.toml` on the drawing with the HGN and LGN twins (the mirror and trim benches take VCP
 from the bias block's schematic). What the replica leaves of the
 mirrored standing current is the pedestal at each shaper output, and 10% of the HG sink is 25 mV there, under a
 tenth of full scale, which sets the replica's limits.
 
-The mirror's bench (`benches/mirror_gain.sp`) sinks the conveyor's current from DRAIN, holds HG, LG and the drain of
+The mirror's bench (`benches/mirror_gain.sp`) sinks the conveyor's current from DRAIN, holds HG, LG, HGN, LGN and the drain of
 one trim-like cascode on FEED at 0.54 VDD, and takes VCP from a copy of the bias block's cascode replica and divider.
 It prints the incremental HG and LG gains over the diode between 100 and 300 uA and between 2.4 and 2.6 mA, and the
 row judges the change of their ratio. The ratio is trimmed, so a fixed error in it is taken out and only the drift
 counts. The limit of 0.1% is what the ratio budget after trim leaves unallotted (0.40% of 0.5%). Incremental gains
-are used because LG carries a constant of about 60 nA at slow_1p14V_85C (most likely leakage of the 491 off dummies),
+are used because LG carries a constant of about 60 nA at slow_1p14V_85C (most likely leakage of the off dummies on LG),
 which shifts the large-signal LG gain at rest by about 0.6% but is taken out with the pedestal. The gains on the merged netlist:
 
 | Corner | HG, rest | HG, peak | LG, rest | LG, peak |
 |---|---|---|---|---|
-| typ_1p20V_27C | 0.49983 | 0.49982 | 0.059190 | 0.059189 |
-| slow_1p14V_85C | 0.49968 | 0.49901 | 0.059172 | 0.059093 |
-| slow_1p14V_m20C | 0.50005 | 0.49927 | 0.059216 | 0.059124 |
-| fast_1p26V_m20C | 0.50183 | 0.50000 | 0.059427 | 0.059210 |
+| typ_1p20V_27C | 0.49972 | 0.49977 | 0.059178 | 0.059183 |
+| slow_1p14V_85C | 0.49968 | 0.49899 | 0.059172 | 0.059090 |
+| slow_1p14V_m20C | 0.50001 | 0.49954 | 0.059211 | 0.059156 |
+| fast_1p26V_m20C | 0.49975 | 0.50016 | 0.059181 | 0.059230 |
 
 With capacitance only, the extracted mirror has no IR drop and every unit has the same junctions, so the drift is as
 small as on the schematic. The row is there for the source network, which only `parasitics = "rc"` shows.
 
-The mirror was extracted once with `parasitics = "rc"` in a configuration kept outside the project (35367 wire
+The first drawing of the mirror, before the twins, was extracted once with `parasitics = "rc"` in a configuration kept outside the project (35367 wire
 resistors, 434 s of extraction), and the same bench was run on it at three corners. ngspice's default solver had not
 finished the operating point after 14 minutes, so these runs added `klu` to the bench's options and took 1.7 to
 2.7 minutes each. slow_1p14V_m20C was not run. Against the capacitance-only figures above, the gains move by:
@@ -299,8 +362,8 @@ limit. Both gains rise a little, so the diode loses slightly more of its Vsg to 
 All three configurations pass `signoff run` with zero DRC errors, an LVS match and the row met at every corner. The
 extraction is capacitance only, mismatch is not simulated, and the density and antenna rules are not run on these
 cells. While drawing, `signoff extract signoff/replica.toml replica` runs the match and writes
-`build/extracted/replica.spice` in about 2.5 s. A whole `signoff run` of one cell takes about 22 s, most of it in DRC. For the mirror, `signoff extract` takes 17 s and
-a whole `signoff run` with two cores 70 s (DRC 69 s, LVS 21 s, extraction 18 s and the four corners 54 s, partly in
+`build/extracted/replica.spice` in about 2.5 s. A whole `signoff run` of one cell takes about 22 s, most of it in DRC. For the mirror with its twins, a whole `signoff run` with two cores
+took about 50 s (DRC 20 s, LVS 14 s, extraction 12 s and the four corners 14 s, partly in
 parallel).
 
 ### Trim

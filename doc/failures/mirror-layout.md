@@ -120,3 +120,35 @@ With the swapped tracks and static pins the flatness reads 0.046% at typ_1p20V_2
 signoff/frontend.toml flatness --corner typ_1p20V_27C`, drawn conveyor, replica, mirror and trim), and the HG noise
 3.29 fC at slow_1p14V_85C (3.33 before). `signoff run signoff/mirror.toml` passes DRC, LVS, its row and its fault
 with the new tracks.
+
+## HGN and LGN twins
+
+**Shields too close to the inputs.** The first drawing of the twins kept the 9.9 um row and fitted DRAIN, HG, HGN, LG,
+LGN, their five VDD shields and VCP into the 4 um band of the cascodes, every track 0.21 um from its shield, with
+every spine running the full height of the cell. HG's wire capacitance rose from 1027 to 1509 fF, almost all of it
+to VDD (1332 fF), and the conductance bench read 2.30 pF on HG at typ_1p20V_27C against 1.80 pF before, which
+would cost the HG noise what the balance wins. DRAIN now runs over VCP and the diode cascodes reach it by Metal2 stubs,
+which frees the band for 0.35 um between HG, HGN and their shields. The row grew to 10.9 um and each spine ends at
+its last track. HG carries 979 fF of wire and 1.77 pF in all.
+
+**Dummy counts taken from the schematic.** With the schematic's 491 off cascodes on LG and 557 on each twin, the
+first extracted core read HG 2.30, LG 1.88, HGN 2.75 and LGN 1.86 pF (spread 0.89 pF), and after the wiring fix above
+still 0.52 pF, because HGN's twin tracks already carry HG's wiring. One step of the counts on the extracted core gave
+2.1 fF for each off cascode with its share of strap, and the next step (454, 342 and 525) brought the spread to
+0.006 pF at typical and at most 0.026 pF at the other corners.
+
+**Planted fault hit the FEED exit.** The fault's unit at column 4 of the centre row became a diode unit in the new
+plan, and the centre row now refuses LG units because its LGS track carries FEED, so the patched build stopped
+with an assertion instead of reaching LVS, and `signoff run` counted it as no catch. The fault now turns the HG unit
+at column 2 of the row above the centre into an LG unit, and LVS refuses it.
+
+**Cascode-source capacitance per finger.** The diode, HGS and LGS tracks of the first drawing were 0.32 um wide and
+0.23 um apart, so the diode and HGS tracks coupled 481 fF to each other, which counts twice as much per finger on
+HGS as on the diode. With HGS and LGS narrowed to 0.2 um and set 0.34 um and 0.4 um from their neighbours, the nodes
+carry 1.76 (diode), 2.51 (hgs) and 3.74 (lgs) fF a finger, against 1.98, 3.00 and 3.35 before. The LG branches
+are longer now that LG units sit farther out, which raised lgs. The three are not equal yet. Raising the diode to
+meet the others was not tried, because a copy of the merged netlist with the diode capacitance scaled by 1.52 had
+moved the slow-cold residual from 0.269 to 0.502% (see Ratio moved by the cascode-source wiring). On this drawing,
+with the conveyor, mirror, trim and replica all drawn, the trim bench at slow_1p14V_m20C (`signoff sim
+signoff/frontend.toml trim --corner slow_1p14V_m20C --samples 0`) reads a residual of 0.126% with the code trimmed at
+typical (code 34) and 0.275% untrimmed at typical.
