@@ -359,6 +359,19 @@ finished the operating point after 14 minutes, so these runs added `klu` to the 
 HG and LG move together within 0.006%, so the source straps keep the ratio's drift some 15 times inside the row's
 limit. Both gains rise a little, so the diode loses slightly more of its Vsg to the straps than the copies do.
 
+The channel benches on the core with the twins, each with the conveyor, mirror, trim and replica drawn and the
+bias and shaper from their schematics (`signoff sim signoff/frontend.toml BENCH --corner CORNER`):
+
+| Bench | Figure | Corner | Value | Row |
+|---|---|---|---|---|
+| noise | hg_enc_fc (fC) | slow_1p14V_85C | 2.77 (3.27 before the twins) | at most 3, met |
+| flatness | ratio flatness (%) | typ_1p20V_27C | 0.051 (0.046 before) | at most 0.3, met |
+| mirror_sweep | compression_pct (%) | fast_1p26V_m20C | 0.095 | at most 0.2, met |
+| mirror_sweep | compression_pct (%) | slow_1p14V_85C | 0.178 (0.178 on the schematic) | at most 0.2, met |
+
+signoff labels these rows "met on the schematic" although the four cells come from their extractions. The
+input capacitances at all four corners are in the table under Input dummies.
+
 All three configurations pass `signoff run` with zero DRC errors, an LVS match and the row met at every corner. The
 extraction is capacitance only, mismatch is not simulated, and the density and antenna rules are not run on these
 cells. While drawing, `signoff extract signoff/replica.toml replica` runs the match and writes
