@@ -3,7 +3,9 @@
 xamp INP INN OUTP OUTN VCM CMO CMI IBIAS VDD VSS shaper_amp
 
 * differential load, sets the closed-loop bandwidth
-xcl OUTP OUTN cap_cmim w=51.6u l=51.6u $ 4 pF
+* The amplifier's noise reaches the output up to the loop's crossing, so this load keeps the
+* crossing where it was before the pair went to 480 uA and then narrows it a little more.
+xcl OUTP OUTN cap_cmim w=63.2u l=63.2u $ 6 pF
 
 * common-mode load
 * The 4 pF above loads only the differential mode, so the CM loop sees little more than the
