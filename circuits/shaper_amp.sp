@@ -86,10 +86,10 @@ xmrb4 gatep regdp VSS VSS sg13_lv_nmos w=5u l=2u
 * faster at the same widths.
 xms1 cmsense INP cms1 VSS sg13_lv_nmos w=20u l=0.5u ng=2 $ 20 uA, 1 uA/um
 xms2 cmref VCM cms2 VSS sg13_lv_nmos w=20u l=0.5u ng=2
-xrs12 cms1 cms2 VSS rsil w=0.5u l=182u $ 2.5 kOhm, 50 mV of I R against 80 mV of 2 n Vt
+xrs12 cms1 cms2 VSS rsil w=0.5u l=197u $ 2.7 kOhm, 54 mV of I R against 80 mV of 2 n Vt
 xms3 cmsense INN cms3 VSS sg13_lv_nmos w=20u l=0.5u ng=2
 xms4 cmref VCM cms4 VSS sg13_lv_nmos w=20u l=0.5u ng=2
-xrs34 cms3 cms4 VSS rsil w=0.5u l=182u
+xrs34 cms3 cms4 VSS rsil w=0.5u l=197u
 xmt1 cms1 vtail_filtered VSS VSS sg13_lv_nmos w=10u l=2u ng=2 $ 20 uA each
 xmt2 cms2 vtail_filtered VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 xmt3 cms3 vtail_filtered VSS VSS sg13_lv_nmos w=10u l=2u ng=2
