@@ -70,3 +70,99 @@ because the HG input carries the mirror's capacitance and INN does not (``doc/fa
 
 Both rows are the `noise` bench on the schematic. The 1.5 fC stretch row stays out of reach: the mirror
 alone gives 3.9 fC^2 (2.0 fC) at 100 uA.
+
+## Balanced shaper inputs
+
+With HGN and LGN on the mirror and the replica, the two inputs of each shaper carry nearly the same capacitance, so the
+common mode of the shaper's bias lines and of its CMFB chain no longer turns into signal. What is left outside the
+mirror is the shaper's differential path, its feedback resistors, VG and the replica. The attempts below were each
+judged twice on the schematic: as drawn in the netlists, and with 0.6 pF from each of HG, HGN, LG and LGN to VSS added
+in a scratch copy of the channel, which stands for the drawn mirror (called "with 0.6 pF" below). Noise is the `noise`
+bench at slow_1p14V_85C, and the shares are the squared contributions of the noise log summed by instance.
+
+Before any change the schematic gave 2.745 fC (7.53 fC^2) and 2.743 fC with 0.6 pF. With 0.6 pF the shares were the
+mirror 3.97, the HG shaper 2.10 (feedback resistors 0.74, top sources 0.46, pair 0.30, sinks 0.24), the bias block
+0.67 (`xpvg` 0.30), the replica 0.55 and the conveyor 0.25 fC^2.
+
+### VG branch at 80 uA (kept)
+
+VG moves IN across the 10 pF of the anode, so the noise voltage on VG counts directly. The branch went from 10 to
+80 uA with eight times the diode width (8 conveyor fingers, the same density) and an eighth of the source resistor
+(4.56 kOhm), so VG rests where it did (0.868 V at slow hot against 0.867 V). The diode side then drops from about 40 to
+5 kOhm, which would have moved the filter's corner from 1.3 to 4.3 MHz, so the filter capacitor went from 2.45 to
+8 pF to keep the 0.12 us time constant.
+
+| Figure | Before | After |
+|---|---|---|
+| HG noise, schematic (fC) | 2.745 | 2.691 |
+| HG noise, with 0.6 pF (fC) | 2.743 | 2.690 |
+| `xpvg` share, with 0.6 pF (fC^2) | 0.299 | 0.041 |
+| bias block share, with 0.6 pF (fC^2) | 0.671 | 0.394 |
+| start-up, slow_1p14V_85C (us) | 1.882 | 1.886 |
+
+VCP is still the last line to settle.
+
+### Pair at 480 uA, same width (kept, with the next step)
+
+The pair (320u/0.5u) runs near weak inversion, so its gm follows the current. The tail went to 960 uA (96 fingers, 16
+times a replica of three units), the top sources to 720 uA (36 units), and the cascodes and sinks stay at 240 uA. At
+slow hot the pair then sits at gm/Id of 17 and the top sources at 7.8. On its own this only moved the noise with 0.6 pF
+from 2.690 to 2.670 fC, because the loop crossed over at a higher frequency (86 against 74 MHz at fast_1p26V_m20C) and
+the output noise is integrated up to that crossing.
+
+### Differential load 6 pF (kept)
+
+A larger load between the outputs narrows the noise band while the 25 ns feedback still sets the pulse (the HG gain at
+slow hot moved from 0.0480 to 0.0479 V/pC).
+
+| Load with the 480 uA pair | HG noise with 0.6 pF (fC) | ratio shift with 0.6 pF, HG / LG (%) |
+|---|---|---|
+| 4 pF | 2.670 | |
+| 5.2 pF | 2.621 | 0.291 / 0.453 |
+| 6 pF | 2.596 | 0.302 / 0.467 |
+
+The ratio shift is the `input_cap` bench at slow_1p14V_85C (0.414 / 0.562% before any change).
+
+### Sense degeneration and the CMFB chain (kept at 2.7 kOhm and twice the current)
+
+The CMFB transconductance is the sink current over (I R + 2 n Vt) of one sense device. Lowering the sense degeneration
+with the chain as it was gave these figures (with 0.6 pF, ratio shift at slow_1p14V_85C, CM margin at fast_1p26V_m20C):
+
+| Sense chain | Ratio shift, HG / LG (%) | CM margin (deg) |
+|---|---|---|
+| 10 uA, 6 kOhm | 0.043 / 0.199 | 55.8 (schematic) |
+| 10 uA, 5 kOhm | 0.016 / 0.134 | 58.9 (with 0.6 pF) |
+| 20 uA, 2.5 kOhm, CMFB loads and CMO diode at twice the current | 0.091 / 0.260 | 65.8 (schematic) |
+| 20 uA, 2.7 kOhm, the same | 0.113 / 0.295 | 66.9 (schematic) |
+
+The first two rows traded the CM margin away (66.1 degrees before). Doubling the chain's current at the same widths
+speeds up cmsense and CMO, which brought the margin back, and 2.7 kOhm keeps it above its old value. The CMO diode is
+now four units, so the sinks are three times it.
+
+With this shaper the output common mode settled at 2.04 us at slow_1p14V_85C (start-up bench, 2 us allowed), see the
+shaper bias noise failure note. The vbp and vtail filters went from 10 to 5 kOhm, which left the noise unchanged
+(2.5926 against 2.5925 fC with 0.6 pF) and the start-up at 1.79 us.
+
+### Result
+
+| Figure | Command and corner | Before | Now |
+|---|---|---|---|
+| HG noise, schematic (fC) | `noise`, slow_1p14V_85C | 2.745 | 2.593 |
+| HG noise, with 0.6 pF (fC) | `noise`, slow_1p14V_85C | 2.743 | 2.593 |
+| ratio shift, schematic, HG / LG (%) | `input_cap`, slow_1p14V_85C | 0.219 / 0.373 | 0.032 / 0.152 |
+| ratio shift, with 0.6 pF, HG / LG (%) | `input_cap`, slow_1p14V_85C | 0.414 / 0.562 | 0.113 / 0.295 |
+| differential margin (deg) | `stability`, fast_1p26V_m20C | 73.2 | 73.7 |
+| CM margin (deg) | `stability`, fast_1p26V_m20C | 66.1 | 66.9 |
+| CM loop gain at 10 Hz / 5 MHz (dB) | `stability`, fast_1p26V_m20C | 22.3 / 16.1 | 20.8 / 15.5 |
+| start-up (us) | `startup`, slow_1p14V_85C | 1.882 | 1.794 |
+| HG full scale (V) | `channel`, typ_1p20V_27C | 0.2930 | 0.2956 |
+| LG linearity (% of full scale) | `linearity`, fast_1p26V_m20C | 0.259 | 0.274 |
+| ratio flatness (%) | `flatness`, typ_1p20V_27C | 0.109 | 0.104 |
+| power (mW) | `power`, typ_1p20V_27C | 3.84 | 5.05 |
+
+All figures are from the schematic. With 0.6 pF the shares are now the mirror 3.93, the HG shaper 1.61 (feedback
+resistors 0.73, top sources 0.31, pair 0.23, sinks 0.14), the replica 0.54, the bias block 0.39 and the conveyor
+0.24 fC^2. The margins at the other corners are 76.7 and 71.5 degrees (slow_1p14V_m20C), 76.2 and 71.2 (typical) and
+78.3 and 76.0 (slow_1p14V_85C), differential and CM, before the last step to 2.7 kOhm. The CM loop gain dropped a
+little because the 960 uA tail has more output conductance, and that conductance closes a second CM loop through the
+pair and the feedback network. It holds the inputs too, so the ratio shift is the figure to judge.

@@ -24,3 +24,12 @@ quarter of the resistance the start-up takes 1.57 us at typical and the noise is
 its 38-finger devices, the stability bench found no operating point at slow_1p14V_m20C (source stepping and the
 transient operating point both failed). With those two changes dynamic gmin stepping converges there with no option
 in the bench, and the run gives 66.4 degrees of CM margin and 76.3 of differential margin (schematic).
+
+**Start-up with the 480 uA pair.** Seen: with the pair at 480 uA, the tail at 960 uA and the top sources at 720 uA,
+the HG output common mode settled at 2.10 us at slow_1p14V_85C (startup bench, schematic), 2.04 us once the CMFB chain
+ran at twice its current. The same bench with the old pair and the new CMFB gave 1.89 us. Cause: the tail and the top
+sources put about 50% and 30% more gate capacitance behind the 10 kOhm vtail and vbp filters. Fix: both filters are
+now 5 kOhm. With balanced shaper inputs their noise barely shows (HG noise 2.593 fC at slow_1p14V_85C with either
+filter, noise bench, schematic with 0.6 pF on each input), and the start-up takes 1.79 us with VCP the last line.
+If the drawn inputs differ by more than the 0.1 pF that the input capacitance balance row allows, the filters'
+share will come back and should be checked again.

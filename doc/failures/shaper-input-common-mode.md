@@ -22,3 +22,14 @@ and the CM loop gain at 5 MHz was 9.5 dB (stability bench, slow_1p14V_85C). Fix:
 1.3 pF of CM load on each output, with the bias line filters of the noise fix in place. The shift is now 0.17% and
 0.31% at slow_1p14V_85C, and the CM margin at fast_1p26V_m20C is 59.9 degrees (stability bench). The other variants
 are listed in the shaper input common mode document.
+
+**Ratio shift with balanced inputs.** Seen: with 0.6 pF added from each of HG, HGN, LG and LGN to VSS, which stands
+for the drawn mirror with its twins, the shift at slow_1p14V_85C rose from 0.22% and 0.37% to 0.41% and 0.56%
+(input_cap bench, schematic), above the 0.5% row. Cause: the CM loop at 5 MHz falls as the input capacitance grows,
+because the feedback capacitors and the inputs form a divider. Lowering the sense degeneration alone fixed the shift
+(0.20% at 6 kOhm, 0.13% at 5 kOhm for the worse input) but the CM margin at fast_1p26V_m20C fell from 66.1 to 55.8
+degrees at 6 kOhm (stability bench, schematic). Fix: the sense pairs, their loads and the CMO diode run at twice the
+current with the same widths, which speeds up cmsense and CMO, and the degeneration is 2.7 kOhm. The shift is now
+0.11% and 0.30% with the 0.6 pF and 0.03% and 0.15% without (slow_1p14V_85C), and the CM margin at fast cold is 66.9
+degrees. The pair at 480 uA helps as well, through the tail's output conductance, which holds the input common mode
+in a second loop through the pair and the feedback resistors.
