@@ -3,12 +3,12 @@
 xamp INP INN OUTP OUTN VCM CMO CMI IBIAS VDD VSS shaper_amp
 
 * differential load, sets the closed-loop bandwidth
-* The amplifier's noise reaches the output up to the loop's crossing, so this load keeps the
-* crossing where it was before the pair went to 480 uA and then narrows it a little more.
+* The amplifier's noise reaches the output up to the loop's crossing, so a larger load narrows
+* the noise band while the 25 ns feedback still sets the pulse.
 xcl OUTP OUTN cap_cmim w=63.2u l=63.2u $ 6 pF
 
 * common-mode load
-* The 4 pF above loads only the differential mode, so the CM loop sees little more than the
+* The load above acts only on the differential mode, so the CM loop sees little more than the
 * ADC. 1.3 pF on each output slows it for phase margin at fast cold.
 xccm_p OUTP VSS cap_cmim w=29.4u l=29.4u $ 1.3 pF
 xccm_n OUTN VSS cap_cmim w=29.4u l=29.4u

@@ -6,8 +6,9 @@
 * sources 36, tail 48, sinks 12 (3x the 4-unit CMO diode), so 36 = 48/2 + 12.
 
 * bias reference
-* IBIAS, vbp and vtail reach their users through RC filters at 1 to 3 MHz. Their noise drives
-* both outputs alike, and the HG input's large capacitance turns that common mode into signal.
+* IBIAS, vbp and vtail reach their users through RC filters at 1 to 4 MHz. Their noise drives
+* both outputs alike, and any difference between the two inputs' capacitance turns that common
+* mode into signal. vbp and vtail stay at 5 kOhm for the output common mode's start-up.
 xrfilter_ibias IBIAS ibias_filtered VSS rsil w=0.5u l=1786u $ 25 kOhm
 xcfilter_ibias ibias_filtered VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 xrfilter_vbp vbp vbp_filtered VSS rsil w=0.5u l=364u $ 5 kOhm, beside 2 pF and the top-source gates
@@ -82,7 +83,7 @@ xmrb4 gatep regdp VSS VSS sg13_lv_nmos w=5u l=2u
 * The signal enters INP alone, so we hold the inputs rather than the outputs. Any charge the
 * input node would take stays in the feedback, and OUTP rests at VCM while OUTN carries the swing.
 * The CMFB transconductance is the sink current over (I R + 2 n Vt) of a sense device, so the
-* chain runs at twice its first current with a quarter of the degeneration, and its nodes get
+* chain runs at twice its first current with about a quarter of the degeneration, and its nodes get
 * faster at the same widths.
 xms1 cmsense INP cms1 VSS sg13_lv_nmos w=20u l=0.5u ng=2 $ 20 uA, 1 uA/um
 xms2 cmref VCM cms2 VSS sg13_lv_nmos w=20u l=0.5u ng=2

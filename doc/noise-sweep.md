@@ -123,6 +123,16 @@ slow hot moved from 0.0480 to 0.0479 V/pC).
 
 The ratio shift is the `input_cap` bench at slow_1p14V_85C (0.414 / 0.562% before any change).
 
+The load also sets the LG linearity at fast_1p26V_m20C and the differential margin there (linearity and stability
+benches, schematic, with the final CMFB chain). Neither size keeps both at their old values (0.259% and 73.2
+degrees), so 6 pF stays for the noise and the margin.
+
+| Load | LG linearity (% of full scale) | Differential margin (deg) |
+|---|---|---|
+| 4 pF | 0.250 | |
+| 5.2 pF | 0.264 | 72.7 |
+| 6 pF | 0.274 | 73.7 |
+
 ### Sense degeneration and the CMFB chain (kept at 2.7 kOhm and twice the current)
 
 The CMFB transconductance is the sink current over (I R + 2 n Vt) of one sense device. Lowering the sense degeneration
