@@ -189,6 +189,70 @@ what the case would have cost.
        0.18%, and the LG linearity at fast cold went from 0.60 to 0.38%.
      - ``mirror_sweep`` bench, own row ``mirror_compression``, every corner; the windows and three attempts are
        in the failure note on the mirror cascode window.
+   * - DR-25
+     - HG noise 3.27 fC at slow hot on the drawn core. HG carried 1.80 pF and HGN 0.05 pF, so the CM error that
+       the shaper's CMFB leaves on its inputs became signal through the difference, and the CM sense and CMFB
+       chain gave 3.06 of 10.72 fC^2.
+     - blocks a row
+     - HGN and LGN are twins of HG and LG in the mirror and the replica: off cascodes of the outputs' own device
+       types and twin tracks beside each output, counted so that the four inputs agree. The CM chain left the
+       five largest sources. The shaper's pair runs at 480 uA with 6 pF across its outputs, and the VG branch at
+       80 uA. HG noise {NOISE} fC at slow hot on the extracted core.
+     - ``noise`` bench at slow hot, printing its five largest sources by device; ``conductance`` bench prints
+       the four input capacitances at every corner, own row ``input_cap_balance`` (at most 0.1 pF, {SPREAD} pF
+       worst).
+   * - DR-26
+     - HG coupled 454 fF to VCP through a track 0.28 um from the VCP track on every row, against LG's 9.6 fF,
+       and the HG and LG spines were 0.7 um apart.
+     - eats the noise and ratio margins
+     - HG is a 0.3 um track between VDD shields, with a shield between HG and VCP and VDD lines between the
+       spines. HG couples 54 fF to VCP and 3.9 fF to HGN.
+     - ``layout/wirecap.py`` on the merged mirror (net and pair capacitances in the layout description);
+       ``conductance`` bench prints HG to HGN coupling.
+   * - DR-31
+     - Swapping one HG and one LG unit keeps every count, so DRC, LVS and every row passed with the centroid
+       broken.
+     - eats a margin silently
+     - ``python/frontend/array.py`` reads each unit's kind from the GDS by connectivity to the labelled ports and
+       prints each kind's centroid offset and second moment.
+     - ``array`` bench of the mirror's configuration, own rows ``array_centroid`` (0.5 um) and ``array_moment``
+       (5%); the planted fault ``mirror_units_swapped`` moves LG by 0.91 um and is caught.
+   * - DR-32
+     - LG's mean r^2 about the array centre was 2079 um^2 against 3480 for HG, and the rows at the top and
+       bottom had no dummy of the unit's geometry.
+     - eats the untrimmed and trimmed ratio margins
+     - LG placed for the second moment (diode 3663, HG 3698, LG 3688 um^2), full-width rows of unit dummies
+       under and over the array.
+     - ``array`` bench, row ``array_moment``.
+   * - DR-33
+     - FEED left the array unrouted and had no wire estimate in the channel.
+     - eats a margin
+     - A reserved FEED exit to a Metal3 pad under the array (23 fF in the mirror) and 10 fF in ``channel.sp`` for
+       the rest of the route. 100 fF more on FEED moved the slow-cold shift of the untrimmed ratio by under
+       0.01%, because the trim takes it out at typical.
+     - ``trim`` bench at every corner.
+   * - DR-34
+     - The cascode-source nodes carried unequal wiring per finger (diode 1.98, HG 3.00, LG 3.35 fF).
+     - eats the ratio margin
+     - {DR34}
+     - ``layout/wirecap.py``; ``trim`` bench at every corner, worst sample {TRIM}.
+   * - DR-37
+     - Balanced inputs raise the differential path's noise gain, so balance alone left 2.77 fC, short of the
+       2.7 fC aim.
+     - eats the margin
+     - VG's branch at 80 uA with an eighth of the source resistor (xpvg from 0.30 to 0.04 fC^2), the shaper's
+       pair and top sources at more current with the same widths, and 6 pF across the outputs, which narrows
+       the noise band. HG to HGN coupling 3.9 fF. Power {POWER} mW at typical.
+     - ``noise`` bench at slow hot, five largest sources; attempts in the noise sweep note.
+   * - DR-40
+     - More input capacitance lowers the CM sense loop's gain, so the balance read 0.51 to 0.54% of
+       input_cap_ratio_shift at slow hot, and loads placed outside channel_core were invisible to the benches
+       that build the shapers on it.
+     - blocks a row of the project's own
+     - The twins are inside the drawn cells under channel_core, with their wire estimates in channel_core. The
+       CM sense chain runs at twice its current with 2.7 kOhm of degeneration. input_cap_ratio_shift
+       {SHIFT}% worst.
+     - ``input_cap`` at every corner; ``stability`` with the twins in place.
 
-DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, and DR-23 and DR-24 from the runs of the drawn core. Each was entered here after the
+DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, DR-23 and DR-24 from the runs of the drawn core, and DR-25 to DR-40 from the review of the drawn core (DR-27 to DR-30, DR-35, DR-36, DR-38 and DR-39 are not entered yet, see ``signoff/pending``). Each was entered here after the
 shortest run that shows it, where its part exists.
