@@ -344,16 +344,23 @@ SPINES = ["DIODE", "HGS", "SENSE", "VCP", "HG", "HGN", "LG", "LGN", "DRAIN"]
 # or DRAIN. HG and HGN keep 0.35 um from their shields to carry less wiring. DRAIN runs over VCP and
 # is reached by Metal2 stubs from the diode cascodes.
 TRACKS = {
-    "DIODE": (0.4, 0.32), "HGS": (1.0, 0.2), "LGS": (1.6, 0.2), "SENSE": (2.33, 0.4),
+    "DIODE": (0.4, 0.32), "HGS": (1.28, 0.2), "LGS": (1.75, 0.2), "SENSE": (2.33, 0.4),
     "LGN": (3.71, 0.3), "LG": (4.63, 0.3), "HGN": (5.69, 0.3), "HG": (6.89, 0.3), "VCP": (8.03, 0.4),
     "DRAIN": (8.82, 0.38),
 }
 SHIELDS = [3.25, 4.17, 5.09, 6.29, 7.49]
 SHIELD_WIDTH = 0.2
 
+# Coupling between the DIODE and HGS tracks lifts the trimmed ratio at slow cold and lowers it at slow hot.
+# Unshielded it was 321 fF and bent slow cold to 0.34%, and shielded everywhere slow hot moves the other way.
+# A VDD shield between them in all but the two outermost rows at each edge leaves 80 fF, where the worst
+# trimmed samples of both slow corners come out alike.
+SOURCE_SHIELD = 0.87
+SOURCE_SHIELD_SKIPPED = (-6, -5, 5, 6)
+
 # drain strap extent of each net, from the bottom of the finger group
 STRAPS = {
-    "DIODE": (0.15, 0.8), "HGS": (0.7, 1.3), "LGS": (1.25, 1.85),
+    "DIODE": (0.15, 0.72), "HGS": (0.98, 1.58), "LGS": (1.45, 2.05),
     "DRAIN": (7.25, 7.65), "LG": (4.34, 4.92), "HG": (6.6, 7.18),
 }
 TRUNK = 0.3
@@ -443,7 +450,7 @@ def mirror_unit(drawing, kind, x, y_bar, y_finger, tracks):
     for column in finger.columns[0::2]:
         d.box(METAL1, column - CONTACT / 2, y_bar, column + CONTACT / 2, finger.bottom + 0.01)
     if kind == "F":
-        finger.strap(1, y_finger + 0.15, y_finger + 1.85)
+        finger.strap(1, y_finger + 0.15, y_finger + 2.0)
         gate_tap(d, finger.gates(), x - 0.5)
         return finger
 
@@ -599,7 +606,7 @@ def mirror(layout):
                 track(net, y_finger + offset, height)
             elif row in lg_units:
                 branch(net, row, y_finger + offset, height, lg_units[row])
-        for offset in SHIELDS:
+        for offset in SHIELDS + ([] if row in SOURCE_SHIELD_SKIPPED else [SOURCE_SHIELD]):
             d.box(METAL3, 0.0, y_finger + offset - SHIELD_WIDTH / 2, width, y_finger + offset + SHIELD_WIDTH / 2)
         for x in (row_left, right_dummy):
             finger = Mos(d, x, y_finger, 4, 1, 2, "pmos")
