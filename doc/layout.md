@@ -201,8 +201,19 @@ layout/wirecap.py`), against the drawing before the twins:
 
 HG now couples to VCP within its finger share (380/45 of LG's 6.4 fF is 54 fF), and what is left of it is the HG
 cascodes' own straps over their gates. HGN reaches 7.3 fF to VCP and 1.1 pF to VDD, more than HG, since its dummy
-rows add their own tracks. The capacitance per finger of the cascode-source nodes is not yet equal (see the failure
-notes on the mirror array).
+rows add their own tracks.
+
+The capacitance per finger of the cascode-source nodes is not equal, and the Metal3 tracks are kept on purpose.
+Moving HGS and LGS to Metal5 over the VDD straps brought them to 1.84 and 2.63 fF a finger against 1.51 on the
+diode, and it cut the trim residual at the cold corners, but it raised slow_1p14V_85C from 0.085 to 0.213% (see the
+failure notes on the mirror array, Cascode-source wiring on Metal5). On this drawing, the trim bench without
+mismatch (`signoff sim signoff/frontend.toml trim --corner CORNER --samples 0`, conveyor, mirror, trim and replica
+extracted, clean copy of commit cc08e32) leaves these ratio errors with the code trimmed at typical (code 34,
+-0.012% there):
+
+| Corner | slow_1p14V_m20C | slow_1p14V_85C | fast_1p26V_m20C |
+|---|---:|---:|---:|
+| Ratio error after the typical trim (%) | 0.150 | 0.085 | -0.142 |
 
 | Port | Layer | Where |
 |---|---|---|

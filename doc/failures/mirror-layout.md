@@ -152,3 +152,56 @@ moved the slow-cold residual from 0.269 to 0.502% (see Ratio moved by the cascod
 with the conveyor, mirror, trim and replica all drawn, the trim bench at slow_1p14V_m20C (`signoff sim
 signoff/frontend.toml trim --corner slow_1p14V_m20C --samples 0`) reads a residual of 0.126% with the code trimmed at
 typical (code 34) and 0.275% untrimmed at typical.
+
+## Cascode-source wiring on Metal5
+
+**Equal capacitance per finger was not kept.** With the twins, the cascode-source nodes carry 1.76 (diode), 2.51
+(hgs) and 3.74 (lgs) fF of wiring a finger. Most of the gap is track length: a diode unit shares its row's DIODE
+track with about eleven others, an HG unit its HGS track with about five, and an LG branch runs 5.3 slots on average
+to the trunk at the centre. In the same Metal3 band, HGS also took 321 fF of coupling to DIODE. Two drawings moved
+the copies' sources off that band:
+
+- HGS and LGS on Metal5 over the Metal4 VDD straps. Each HG or LG unit rises at its column 4 from the drain strap
+  through Via2, Via3 and Via4 on pads of the minimum area, in a 1.0 by 0.8 um hole in the strap over it. HGS is a
+  0.2 um Metal5 track across each row, joined by 0.2 um Metal5 spines at both sides. LGS is a Metal5 branch in each
+  row with LG units, joined by Via4 to the Metal4 trunk at the centre. With the LGS branch at the height of its
+  strap, 0.4 um from HGS, hgs and lgs coupled by 51 fF. A jog up to a lane 4.5 um above the finger group cut that to
+  10 fF.
+- LGS alone on Metal5, in the same way, with HGS back on its Metal3 track.
+
+Wire capacitance in build/merged/mirror.spice (`python3 layout/wirecap.py`), in fF:
+
+| Net or pair | Metal3 (kept) | HGS and LGS on Metal5 | LGS on Metal5 |
+|---|---:|---:|---:|
+| diode | 1334 (1.76 a finger) | 1146 (1.51 a finger) | 1334 (1.75 a finger) |
+| hgs | 952 (2.51 a finger) | 700 (1.84 a finger) | 929 (2.45 a finger) |
+| lgs | 168 (3.74 a finger) | 118 (2.63 a finger) | 121 (2.70 a finger) |
+| diode to hgs | 320.9 | 29.4 | 321.1 |
+| hgs to lgs | 46.4 | 10.3 | 2.6 |
+| HG to VCP | 54.0 | 54.0 | 54.0 |
+
+HG, HGN, LG and LGN kept their wiring within 1 fF in both drawings. What is left on lgs in the Metal5 drawing is
+mostly its branches over the Metal4 VDD straps (67 fF to VDD), so two LGS trunks or a higher metal would be needed to
+go further.
+
+The trim bench without mismatch (`signoff sim signoff/frontend.toml trim --corner CORNER --samples 0`, conveyor,
+mirror, trim and replica extracted) gave, in %:
+
+| Drawing | Typical, trimmed (code) | slow_1p14V_m20C | slow_1p14V_85C | fast_1p26V_m20C |
+|---|---:|---:|---:|---:|
+| Metal3 (kept) | -0.012 (34) | 0.150 | 0.085 | -0.142 |
+| HGS and LGS on Metal5 | 0.022 (34) | 0.075 | 0.213 | -0.053 |
+| LGS on Metal5 | 0.071 (33) | not run | 0.173 | not run |
+
+The Metal3 figures come from a clean copy of commit cc08e32. Its slow_1p14V_m20C figure is 0.150% where the note
+under HGN and LGN twins gives 0.126%, because the cells around the mirror have changed since. Taking the Metal3
+tracks off both copies cut the cold corners' residual but more than doubled the hot one, so the worst corner went
+from 0.150 to 0.213%. Untrimmed, slow_1p14V_m20C sits 0.164% above typical with the Metal3 tracks and 0.053% with
+both sources on Metal5, while slow_1p14V_85C sits 0.102% above typical with the Metal3 tracks, 0.183% with both
+sources on Metal5 and 0.108% with LGS alone, so removing the 290 fF between diode and hgs is what moved the hot corner, and lowering lgs by itself
+changed nothing there. The LGS-only drawing lost by its typical code step instead (33 rather than 34 leaves 0.071%),
+which the trim bench figure carries to every corner. Both drawings were dropped and the Metal3 tracks stay.
+
+The trim bench's figure adds the typical code step, up to half an LSB (about 0.06%), to the corner shift, so two
+drawings with the same shift can differ by 0.1% in it. We compared untrimmed shifts against typical as well. The
+bench with mismatch samples was not run on either drawing.
