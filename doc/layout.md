@@ -417,6 +417,18 @@ finished the operating point after 14 minutes, so these runs added `klu` to the 
 HG and LG move together within 0.006%, so the source straps keep the ratio's drift some 15 times inside the row's
 limit. Both gains rise a little, so the diode loses slightly more of its Vsg to the straps than the copies do.
 
+The drawing with the HGN and LGN twins was extracted the same way (57771 wire resistors, 7.5 minutes of extraction
+on a loaded machine) and the bench, again with `klu`, was run on Magic's netlist at two corners
+(`signoff sim` on a copy of `signoff/mirror.toml` that names it). Against the capacitance-only gains above:
+
+| Corner | HG, rest | HG, peak | LG, rest | LG, peak | Ratio drift, rc |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | +0.006% | +0.052% | +0.007% | +0.061% | -0.0066% |
+| slow_1p14V_85C | +0.006% | +0.064% | +0.008% | +0.076% | -0.0087% |
+
+The drift stays more than ten times inside the row's limit. slow_1p14V_m20C, fast_1p26V_m20C and the flatness bench
+on the rc mirror were not run.
+
 The channel benches on the core with the twins, each with the conveyor, mirror, trim and replica drawn and the
 bias and shaper from their schematics (`signoff sim signoff/frontend.toml BENCH --corner CORNER`):
 
