@@ -201,8 +201,19 @@ layout/wirecap.py`), against the drawing before the twins:
 
 HG now couples to VCP within its finger share (380/45 of LG's 6.4 fF is 54 fF), and what is left of it is the HG
 cascodes' own straps over their gates. HGN reaches 7.3 fF to VCP and 1.1 pF to VDD, more than HG, since its dummy
-rows add their own tracks. The capacitance per finger of the cascode-source nodes is not yet equal (see the failure
-notes on the mirror array).
+rows add their own tracks.
+
+The capacitance per finger of the cascode-source nodes is not equal, and the Metal3 tracks are kept on purpose.
+Moving HGS and LGS to Metal5 over the VDD straps brought them to 1.84 and 2.63 fF a finger against 1.51 on the
+diode, and it cut the trim residual at the cold corners, but it raised slow_1p14V_85C from 0.085 to 0.213% (see the
+failure notes on the mirror array, Cascode-source wiring on Metal5). On this drawing, the trim bench without
+mismatch (`signoff sim signoff/frontend.toml trim --corner CORNER --samples 0`, conveyor, mirror, trim and replica
+extracted, clean copy of commit cc08e32) leaves these ratio errors with the code trimmed at typical (code 34,
+-0.012% there):
+
+| Corner | slow_1p14V_m20C | slow_1p14V_85C | fast_1p26V_m20C |
+|---|---:|---:|---:|
+| Ratio error after the typical trim (%) | 0.150 | 0.085 | -0.142 |
 
 | Port | Layer | Where |
 |---|---|---|
@@ -405,6 +416,18 @@ finished the operating point after 14 minutes, so these runs added `klu` to the 
 
 HG and LG move together within 0.006%, so the source straps keep the ratio's drift some 15 times inside the row's
 limit. Both gains rise a little, so the diode loses slightly more of its Vsg to the straps than the copies do.
+
+The drawing with the HGN and LGN twins was extracted the same way (57771 wire resistors, 7.5 minutes of extraction
+on a loaded machine) and the bench, again with `klu`, was run on Magic's netlist at two corners
+(`signoff sim` on a copy of `signoff/mirror.toml` that names it). Against the capacitance-only gains above:
+
+| Corner | HG, rest | HG, peak | LG, rest | LG, peak | Ratio drift, rc |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | +0.006% | +0.052% | +0.007% | +0.061% | -0.0066% |
+| slow_1p14V_85C | +0.006% | +0.064% | +0.008% | +0.076% | -0.0087% |
+
+The drift stays more than ten times inside the row's limit. slow_1p14V_m20C, fast_1p26V_m20C and the flatness bench
+on the rc mirror were not run.
 
 The channel benches on the core with the twins, each with the conveyor, mirror, trim and replica drawn and the
 bias and shaper from their schematics (`signoff sim signoff/frontend.toml BENCH --corner CORNER`):
