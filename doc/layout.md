@@ -54,13 +54,16 @@ The sinks are in the bottom row, all of the conveyor sink's own 6.25u/1u finger:
 fingers with the single LG finger between them, so the two sinks share a centroid. The HG sources are joined on a bar below the LG source, and LGS leaves the row on Metal2 under it.
 The cascodes are in the row above (HG 10 fingers of 10u/2u, LG one 12.5u/2u finger, then the off dummy of 9 fingers of
 9.72u/2u), with the dummy's drains on the LG strap. HGC rises straight from the sink strap to the HG cascode's source
-bar, and LGC crosses to the LG cascode on Metal1 in the channel between the rows. The devices sit in a closed tie
-ring, and both degeneration resistors stand outside it on the right, reached by HGS and LGS on Metal2.
+bar, and LGC crosses to the LG cascode on Metal1 in the channel between the rows. A third row holds the twins of the
+shaper inputs, two off cascodes of the HG cascode's geometry (10 fingers of 10u/2u each) with their drains on HGN and
+LGN and their gates and sources on the tie ring, so each shaper's two inputs see the same NMOS drain. The devices sit
+in a closed tie ring, and both degeneration resistors stand outside it on the right, reached by HGS and LGS on Metal2.
 
 | Port | Layer | Where |
 |---|---|---|
 | HG | Metal2 | drain strap across the HG cascode |
 | LG | Metal2 | drain strap across the LG cascode and the dummy |
+| HGN, LGN | Metal2 | drain strap across each twin |
 | VBN | Metal1 | gate bar over the sinks |
 | VCN | Metal1 | gate bar over the HG cascode, joined to the LG cascode's |
 | VSS | Metal1 | left side of the tie ring |
@@ -134,6 +137,7 @@ Via2 onto its own. From the bottom of a row:
 | Track | Width (um) | Net | Rows |
 |---|---:|---|---|
 | DIODE | 0.32 | finger drain of diode units | every row |
+| VDD shield | 0.2 | VDD | every row but the two outermost at each edge |
 | HGS | 0.2 | finger drain of HG units | every row |
 | LGS | 0.2 | finger drain of LG units | rows with LG units, from the unit to the centre |
 | SENSE | 0.4 | DRAIN, gate side | every row |
@@ -176,44 +180,46 @@ VDD comes in on Metal1, Metal3 and Metal4 straps at both sides and on a 6 um Met
 units, each stacked down to the VDD bar of every row. Every unit is then fed from the straps on its two sides, and the
 source network is symmetric about both axes of the array.
 
+The shield between DIODE and HGS is there for the trimmed ratio at the slow corners. The coupling between the two
+nodes lifts the ratio at slow_1p14V_m20C and lowers it at slow_1p14V_85C against typical. Unshielded it was 321 fF,
+and the worst trimmed sample at slow cold read 0.343%. Shielded in every row, slow hot moved the other way. With
+the shield in all but the two outermost rows at each edge, 80 fF is left, and the trim bench with its ten mismatch
+samples reads 0.217% at slow cold, 0.239% at slow hot and -0.232% at fast cold (the runs are in the failure notes on
+the mirror array, under Trimmed ratio at the slow corners).
+
 The wire capacitance of each net and pair in build/merged/mirror.spice (the sum of the C elements, from `python3
 layout/wirecap.py`), against the drawing before the twins:
 
 | Net or pair | Before (fF) | Now (fF) |
 |---|---:|---:|
-| HG | 1027 | 979 |
-| HGN | | 1147 |
-| LG | 649 | 828 |
-| LGN | | 867 |
-| FEED | 3 | 23 |
-| diode (760 fingers) | 1506 (1.98 a finger) | 1334 (1.76 a finger) |
-| hgs (380 fingers) | 1145 (3.00 a finger) | 952 (2.51 a finger) |
-| lgs (45 fingers) | 150 (3.35 a finger) | 168 (3.74 a finger) |
+| HG | 1027 | 980 |
+| HGN | | 1148 |
+| LG | 649 | 829 |
+| LGN | | 868 |
+| FEED | 3 | 24 |
+| diode (760 fingers) | 1506 (1.98 a finger) | 1430 (1.88 a finger) |
+| hgs (380 fingers) | 1145 (3.00 a finger) | 1096 (2.88 a finger) |
+| lgs (45 fingers) | 150 (3.35 a finger) | 215 (4.77 a finger) |
 | HG to VCP | 454 | 54.0 |
 | LG to VCP | 9.6 | 6.4 |
-| HG to VDD | 288 | 802 |
-| HGN to VDD | | 1099 |
-| DRAIN to HG | 32.5 | 15.9 |
+| HG to VDD | 288 | 803 |
+| HGN to VDD | | 1101 |
+| DRAIN to HG | 32.5 | 15.8 |
 | DRAIN to HGN | | 8.1 |
 | HG to LG | 53.0 | 0.9 |
-| hgs to lgs | 52.4 | 46.4 |
-| diode to hgs | | 321 |
+| hgs to lgs | 52.4 | 70.7 |
+| diode to hgs | 485 | 79.8 |
 
 HG now couples to VCP within its finger share (380/45 of LG's 6.4 fF is 54 fF), and what is left of it is the HG
 cascodes' own straps over their gates. HGN reaches 7.3 fF to VCP and 1.1 pF to VDD, more than HG, since its dummy
 rows add their own tracks.
 
-The capacitance per finger of the cascode-source nodes is not equal, and the Metal3 tracks are kept on purpose.
-Moving HGS and LGS to Metal5 over the VDD straps brought them to 1.84 and 2.63 fF a finger against 1.51 on the
-diode, and it cut the trim residual at the cold corners, but it raised slow_1p14V_85C from 0.085 to 0.213% (see the
-failure notes on the mirror array, Cascode-source wiring on Metal5). On this drawing, the trim bench without
-mismatch (`signoff sim signoff/frontend.toml trim --corner CORNER --samples 0`, conveyor, mirror, trim and replica
-extracted, clean copy of commit cc08e32) leaves these ratio errors with the code trimmed at typical (code 34,
--0.012% there):
-
-| Corner | slow_1p14V_m20C | slow_1p14V_85C | fast_1p26V_m20C |
-|---|---:|---:|---:|
-| Ratio error after the typical trim (%) | 0.150 | 0.085 | -0.142 |
+The capacitance per finger of the cascode-source nodes is not equal. Equal figures were not what the trimmed ratio
+needed: in copies of the merged netlist, scaling hgs and lgs down to the diode's figure per finger left most of the
+slow-cold shift, while the coupling between diode and hgs alone carried almost all of it. Moving HGS and LGS to
+Metal5 over the VDD straps (1.84 and 2.63 fF a finger against 1.51 on the diode) cut the cold corners but raised
+slow_1p14V_85C from 0.085 to 0.213% without mismatch (see the failure notes on the mirror array, Cascode-source
+wiring on Metal5), so the sources stay on Metal3.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -241,38 +247,37 @@ unit that fits none of these kinds, and when the fingers of a kind in the GDS's 
 given (the merged extraction in a sign-off run), differ from five times the units found.
 
 For each kind it prints the count, the distance of the centroid from the array centre and the mean r² about it. These
-figures are from the drawn layout, written by `make layout-gds` at commit eda06d4 and read by
+figures are from the drawn layout of commit c7bfe72, written by `make layout-gds` and read by
 `PYTHONPATH=python python3 -m frontend.array build/layout/mirror.gds circuits/mirror.sp`:
 
 | Kind | Units | Centroid offset (um) | Mean r² (um²) |
 |---|---|---|---|
-| diode | 152 | 0.0000 | 3357.9 |
-| HG | 76 | 0.0000 | 3480.3 |
-| LG | 9 | 0.0000 | 2079.0 |
+| diode | 152 | 0.0000 | 3663.3 |
+| HG | 76 | 0.0000 | 3697.6 |
+| LG | 9 | 0.0000 | 3687.9 |
 | FEED | 1 | 0.0000 | 0.0 |
 
-The plan is point-symmetric, so every centroid falls on the centre. LG's mean r² is 40.26% short of HG's, because
-no LG unit sits in the outer ring.
+The plan is point-symmetric, so every centroid falls on the centre, and LG's mean r² is within 0.26% of HG's. Before
+LG was placed for it, the same measurement read 2079 um² for LG against 3480 um² for HG (40.26% short), because no
+LG unit sat in the outer ring.
 
 Two rows of `signoff/mirror.toml` judge the `array` bench:
 
 | Row | Figure | Limit | Today |
 |---|---|---|---|
 | array_centroid | largest centroid offset of the four kinds (um) | 0.5 | 0 |
-| array_moment | difference of LG's mean r² from HG's, in percent of HG's | 5 | 40.26 |
+| array_moment | difference of LG's mean r² from HG's, in percent of HG's | 5 | 0.26 |
 
 A linear gradient puts its slope times the distance between two centroids on their ratio. With every centroid within
 0.5 um of the centre, two kinds are at most 1 um apart, which puts 10 ppm on the ratio under a gradient of 1% per mm.
 Two neighbouring units of one row that change places move the LG centroid by 0.91 um, so even the smallest swap
 fails the row. A bowl-shaped gradient puts its curvature times the difference of the mean r² on the ratio. Under a
 bowl of 1% from the centre to the outermost units (r² of about 7900 um²), a difference of 5% of HG's moment puts
-0.022% on the ratio, a fifth of the mirror_ratio_drift limit, and today's difference puts 0.18% on it. The moment row
-will be missed until LG is placed for it.
+0.022% on the ratio, a fifth of the mirror_ratio_drift limit. The old plan's difference put 0.18% on it.
 
-The planted fault `tests/faults/mirror_units_swapped.patch` swaps the LG unit in column -6 of the third row above the
-centre with the HG unit to its right. In a copy of the project with the mirror schematic from before the HGN and LGN
-ports, the swapped layout passed DRC and LVS (`signoff run signoff/mirror.toml --only drc,lvs`), and the whole
-`signoff run signoff/mirror.toml` caught the fault by array_centroid at 0.9111 um.
+The planted fault `tests/faults/mirror_units_swapped.patch` swaps the LG unit in column 6 of the third row above the
+centre with the HG unit to its left. `signoff run signoff/mirror.toml` at commit c7bfe72 passed DRC and LVS on the
+swapped layout and caught the fault by array_centroid.
 
 ## Trim
 
@@ -336,7 +341,7 @@ fingers and the series segments before it compares them with the schematic.
 | Cell | Schematic instances | Extracted devices | Of which MOS | Of which rsil | Area (um2) |
 |---|---|---|---|---|---|
 | conveyor | 3 | 38 | 36 | 2 | 2343 |
-| replica | 7 | 49 | 29 | 20 | 7016 |
+| replica | 9 | 69 | 49 | 20 | 7016 |
 | mirror | 98 | 4286 | 4286 | 0 | 47006 |
 | trim | 85 | 545 | 545 | 0 | 12659 |
 
@@ -417,7 +422,7 @@ finished the operating point after 14 minutes, so these runs added `klu` to the 
 HG and LG move together within 0.006%, so the source straps keep the ratio's drift some 15 times inside the row's
 limit. Both gains rise a little, so the diode loses slightly more of its Vsg to the straps than the copies do.
 
-The drawing with the HGN and LGN twins was extracted the same way (57771 wire resistors, 7.5 minutes of extraction
+The drawing with the HGN and LGN twins, before the shield between DIODE and HGS, was extracted the same way (57771 wire resistors, 7.5 minutes of extraction
 on a loaded machine) and the bench, again with `klu`, was run on Magic's netlist at two corners
 (`signoff sim` on a copy of `signoff/mirror.toml` that names it). Against the capacitance-only gains above:
 

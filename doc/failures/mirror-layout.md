@@ -205,3 +205,45 @@ which the trim bench figure carries to every corner. Both drawings were dropped 
 The trim bench's figure adds the typical code step, up to half an LSB (about 0.06%), to the corner shift, so two
 drawings with the same shift can differ by 0.1% in it. We compared untrimmed shifts against typical as well. The
 bench with mismatch samples was not run on either drawing.
+
+## Trimmed ratio at the slow corners
+
+**Slow cold above 0.3% once the twins were in.** With the twins, the new shaper and 10 fF of route on FEED, the trim
+bench with its ten mismatch samples (`signoff sim signoff/frontend.toml trim --corner CORNER`, conveyor, mirror, trim
+and replica extracted, at the merge of the shaper rework) read a worst sample of 0.343% at slow_1p14V_m20C, 0.221%
+at slow_1p14V_85C and -0.217% at fast_1p26V_m20C. Before the shaper rework, slow cold had read 0.448%. The spread
+follows the code: the samples trimmed to high codes sat highest at slow cold.
+
+**What moves it.** Runs without mismatch (`--samples 0`) at slow_1p14V_m20C, on copies of the project, give the
+untrimmed ratio's offset from typical:
+
+| Copy | Offset at slow cold (%) |
+|---|---:|
+| every cell from its schematic | 0.045 |
+| only the trim drawn | 0.066 |
+| only the mirror drawn | 0.171 |
+| only the mirror, its lgs wiring removed | 0.123 |
+| only the mirror, its hgs wiring removed | 0.082 |
+| only the mirror, its diode wiring removed | 0.036 |
+| only the mirror, hgs and lgs scaled to the diode's per-finger figure | 0.127 |
+| only the mirror, the diode to hgs coupling moved to VDD at both ends | 0.015 |
+| only the mirror, the diode to DRAIN coupling moved to VDD at both ends | 0.191 |
+
+So the mirror's share came from the 321 fF between the DIODE and HGS tracks, not from unequal capacitance per finger.
+The same coupling works the other way at slow hot. Keeping a fraction of it (the rest moved to VDD) in copies of the
+whole drawn core, without mismatch:
+
+| Coupling kept | slow_1p14V_m20C | slow_1p14V_85C | fast_1p26V_m20C |
+|---|---:|---:|---:|
+| all of it | 0.155 | 0.144 | -0.077 |
+| half | 0.101 | 0.180 | -0.079 |
+| a quarter | 0.076 | 0.199 | -0.079 |
+| none | 0.051 | 0.216 | -0.080 |
+
+These are the untrimmed offsets from typical in %. FEED works on the hot corner alone: 100 fF more on FEED moved the
+schematic's slow-hot offset from 0.100 to 0.190% and the drawn core's slow-cold offset by -0.007%.
+
+**Fix.** A VDD shield between the DIODE and HGS tracks, with HGS and LGS moved up to make room. Shielded in all rows
+but the outermost at each edge, 57 fF was left and the mismatch samples read 0.202% at slow cold, 0.311% at slow hot
+and -0.193% at fast cold. Shielded in all but the two outermost rows at each edge, 80 fF is left and they read 0.217%,
+0.239% and -0.232%, with -0.076 to 0.045% at typical, so that drawing stays.
