@@ -234,7 +234,11 @@ what the case would have cost.
    * - DR-34
      - The cascode-source nodes carried unequal wiring per finger (diode 1.98, HG 3.00, LG 3.35 fF).
      - eats the ratio margin
-     - {DR34}
+     - Not equalised. In copies of the merged netlist, scaling hgs and lgs to the diode's figure per finger
+       left most of the slow-cold shift, and the coupling between the DIODE and HGS tracks (321 fF) carried almost
+       all of it, in the opposite sense at slow hot. A VDD shield between the two tracks in all but the four
+       outermost rows leaves 80 fF, where both slow corners come out alike. The nodes carry 1.88 (diode), 2.88 (HG)
+       and 4.77 (LG) fF a finger.
      - ``layout/wirecap.py``; ``trim`` bench at every corner, worst sample {TRIM}.
    * - DR-37
      - Balanced inputs raise the differential path's noise gain, so balance alone left 2.77 fC, short of the
