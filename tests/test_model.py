@@ -128,7 +128,10 @@ def ideal_peak(charge, fingers):
     tau = FEEDBACK_OHM * FEEDBACK_F
     response = FEEDBACK_OHM / tau * np.exp(-time / tau) * step
     current = model.pmt_current(time, charge) * fingers / 760
-    return np.convolve(current, response)[:len(time)].max()
+    # the same linear convolution as np.convolve, through the FFT, which takes milliseconds instead of seconds
+    size = 2 * len(time)
+    full = np.fft.irfft(np.fft.rfft(current, size) * np.fft.rfft(response, size), size)
+    return full[:len(time)].max()
 
 
 @pytest.mark.parametrize("gain, fingers", [("hg", 380), ("lg", 47.5)])
