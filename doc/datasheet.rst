@@ -23,8 +23,9 @@ time constant. It peaks about 35 ns after the pulse starts.
 At power-up the beta multiplier's start-up branch releases once the core current flows, and the bias lines follow.
 The start-up bench ramps VDD from zero in 1 us and takes the time after which every bias line (VCM, VG, VBN, VCN,
 VCP, DUMP and both shaper references) and both outputs stay within 2 mV, and the core current within 1%, of a
-channel that started settled. In the ``.ci/run`` of commit 8539b59 that is 1.50 us at typical, 1.89 us at slow hot,
-1.75 us at slow cold and 1.23 us at fast cold, and VCP, with its 50 pF, is the last line to settle at every corner.
+channel that started settled. In the ``.ci/run`` of commit 649a1b1 that is 1.44 us at typical, 1.79 us at slow hot,
+1.65 us at slow cold and 1.25 us at fast cold. VCP, with its 50 pF, is the last line to settle at every corner but
+fast cold, where the LG output's common mode settles 23 ns after it.
 The blocks that follow should not take a pulse before then.
 
 Every cascode of the mirror and the trim has its gate at VCP. The bias block makes VDD - VCP from a Vsg multiplier
@@ -34,7 +35,10 @@ VCP carries 50 pF, which holds it within 40 mV during an overload.
 
 The signal enters each shaper on one input only, so its common-mode part must leave through the feedback and either
 the inputs or the outputs have to move with it. We hold the inputs: the CMFB senses INP and INN against VCM
-(0.54 VDD), so no capacitance on an input node takes charge from the pulse. OUTP therefore rests at VCM and stays
+(0.54 VDD), so no capacitance on an input node takes charge from the pulse. Each shaper's two inputs are a balanced
+pair: HGN and LGN run to twin dummies and tracks in the drawn mirror and replica, so all four inputs carry 1.74 to
+1.82 pF and differ by at most 0.027 pF at any corner (``conductance`` bench), and the CM error that the CMFB leaves
+on the inputs stays common mode. OUTP therefore rests at VCM and stays
 there, and OUTN carries the whole differential swing below it. The ADC sees an output common mode that falls from
 VCM at rest by half the differential output, so it must accept a common mode from VCM - 0.17 V to VCM (0.45 to
 0.62 V at 1.14 V, 0.51 to 0.68 V at 1.26 V).
@@ -77,11 +81,10 @@ Results
 -------
 
 The table below holds every row of the specification and of the project's own configuration, per corner, in two
-columns: every cell from its schematic (``signoff sim --schematic`` of each bench at commit af34fd2), and the
-``.ci/run`` of commit 8539b59 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica, the
+columns: every cell from its schematic (``signoff sim --schematic`` of each bench at commit 649a1b1), and the
+``.ci/run`` of commit 649a1b1 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica, the
 mirror and the trim from their extraction and the shapers and the bias from the schematic. The circuits are the
-same in both. One row is not met and is listed in ``signoff/pending`` with its reasons: the HG noise (3.27 fC
-against 3.0 at slow hot on the extracted core, 2.92 fC on the schematic).
+same in both. Every row is met in the extracted column.
 
 .. include:: results.rst
 
@@ -97,7 +100,7 @@ against 3.0 at slow hot on the extracted core, 2.92 fC on the schematic).
 
 .. image:: plots/noise_spectrum.png
 
-The plots come from the logs of the ``.ci/run`` of commit 8539b59, by ``make plots``.
+The plots come from the logs of the ``.ci/run`` of commit 649a1b1, by ``make plots``.
 
 Model
 -----
@@ -116,45 +119,44 @@ read. The model bench of the same ``.ci/run`` gives, at code 32 without mismatch
      - slow_1p14V_m20C
      - fast_1p26V_m20C
    * - LG peak, largest error 1 to 50 pC (%)
-     - 1.05
-     - 1.79
-     - 1.11
-     - 1.03
+     - 0.69
+     - 1.10
+     - 0.48
+     - 0.48
    * - HG gain (mV/pC)
-     - 46.49, 46.46
-     - 47.95, 48.23
-     - 44.26, 44.35
-     - 42.75, 42.80
+     - 47.15, 47.11
+     - 49.15, 49.04
+     - 44.82, 44.86
+     - 43.27, 43.26
    * - LG gain (mV/pC)
-     - 5.815, 5.791
-     - 6.004, 6.022
-     - 5.526, 5.514
-     - 5.344, 5.330
+     - 5.884, 5.862
+     - 6.131, 6.095
+     - 5.589, 5.577
+     - 5.403, 5.395
    * - ratio, untrimmed
-     - 7.995, 8.023
-     - 7.987, 8.010
-     - 8.009, 8.044
-     - 7.999, 8.030
+     - 8.013, 8.035
+     - 8.016, 8.045
+     - 8.019, 8.043
+     - 8.009, 8.019
    * - HG pedestal (mV)
-     - 8.38, 8.38
-     - 9.47, 9.43
-     - 4.45, 4.44
-     - 7.80, 7.81
+     - 8.49, 8.71
+     - 9.56, 10.40
+     - 4.51, 4.52
+     - 7.91, 7.98
    * - LG INL, 1 to 50 pC (% FS)
-     - 0.28, 0.30
-     - 0.36, 0.37
-     - 0.20, 0.22
-     - 0.22, 0.39
+     - 0.29, 0.33
+     - 0.37, 0.39
+     - 0.21, 0.32
+     - 0.22, 0.25
    * - HG ENC, model (fC)
-     - 3.33
-     - 3.30
-     - 2.88
-     - 3.64
+     - 2.60
+     - 2.61
+     - 2.28
+     - 2.74
 
-The model reads 0.3 to 0.4% under the transistors' untrimmed ratio, so trim codes come from the transistors (or
-from the tester), never from the model. Its LG peak is lower than the transistors' by up to 1.8% from 15 pC on,
-where HG clips: the HG input then rises and reaches LG through 53 fF of wiring between the two nets in the mirror,
-which lifts the transistors' LG peak by about 1%. The model has no HG input voltage and leaves this out.
+The model reads 0.1 to 0.4% under the transistors' untrimmed ratio, so trim codes come from the transistors (or
+from the tester), never from the model. Its HG ENC at slow hot (2.61 fC) is within 0.01 fC of the noise bench on the
+whole extracted channel (2.62 fC).
 
 Long sweeps
 -----------
@@ -178,10 +180,13 @@ The conveyor, the replica, the mirror and the trim are drawn by ``layout/core.py
 off each in its own configuration (zero DRC errors, an LVS match and one row on the block, ``signoff/conveyor.toml``,
 ``signoff/replica.toml``, ``signoff/mirror.toml`` and ``signoff/trim.toml``). The mirror is one point-symmetric
 common-centroid array of five-finger units (152 diode, 76 HG, 9 LG and the trim's feed unit at the centre), each with
-its cascodes above it, dummies at both ends of every row and the LG input dummies in rows of their own. The trim's
-split units are one row with each bit spread about the centre. Magic extracts one device per gate stripe (3060 in the
-mirror, 545 in the trim, 38 in the conveyor and 49 in the replica), and ``layout/merge.py`` merges the parallel
-fingers into 78, 85, 2 and 5 devices with every junction and wire capacitance kept, so that the channel benches run
+its cascodes above it, dummies at both ends of every row, a full row of unit dummies above and below, and the off
+cascodes of LG, HGN and LGN in rows of their own. LG is placed so that its mean squared distance from the centre
+matches HG's (3688 against 3698 um^2), which the ``array`` bench of ``signoff/mirror.toml`` reads from the GDS
+together with each kind's centroid. Each output runs between VDD shields beside its twin track. The trim's split
+units are one row with each bit spread about the centre. Magic extracts one device per gate stripe (4286 in the
+mirror, 545 in the trim, 38 in the conveyor and 69 in the replica), and ``layout/merge.py`` merges the parallel
+fingers into 100, 85, 2 and 7 devices with every junction and wire capacitance kept, so that the channel benches run
 near the schematic's cost. ``doc/layout.md`` describes the cells.
 
 .. image:: plots/mirror_array.png
@@ -203,84 +208,90 @@ Each design-review case has a run that prints what it needs, beside the rows. Th
      - fast_1p26V_m20C
    * - least IN at the 50 pC peak (V)
      - ``linearity``
-     - 0.200
-     - 0.210
-     - 0.120
-     - 0.199
+     - 0.204
+     - 0.215
+     - 0.123
+     - 0.204
    * - least DRAIN at the 50 pC peak (V)
      - ``linearity``
      - 0.657
      - 0.567
-     - 0.542
-     - 0.758
+     - 0.541
+     - 0.757
    * - least Vds of the conveyor sink (V)
      - ``linearity``
-     - 0.108
-     - 0.109
-     - 0.054
-     - 0.114
+     - 0.112
+     - 0.113
+     - 0.057
+     - 0.119
    * - least Vsd of the LG finger (V)
      - ``linearity``
-     - 0.210
-     - 0.209
-     - 0.235
-     - 0.202
+     - 0.213
+     - 0.212
+     - 0.238
+     - 0.205
    * - least Vsd of the LG cascode (V)
      - ``linearity``
-     - 0.195
-     - 0.146
-     - 0.145
-     - 0.250
+     - 0.193
+     - 0.143
+     - 0.144
+     - 0.251
    * - HG peak at 50 pC, saturated (V)
      - ``linearity``
-     - 0.712
-     - 0.686
-     - 0.669
-     - 0.732
+     - 0.693
+     - 0.671
+     - 0.645
+     - 0.710
    * - VCP excursion during the 50 pC pulse (mV)
      - ``linearity``
-     - 38
-     - 34
-     - 40
-     - 40
+     - 35
+     - 31
+     - 37
+     - 36
    * - HG back within 1% of full scale after 50 pC (ns)
      - ``linearity``
-     - 154
-     - 231
-     - 165
-     - 98
-   * - HG and LG input capacitance at 1 MHz (pF)
+     - 158
+     - 234
+     - 169
+     - 103
+   * - HG, LG, HGN and LGN input capacitance at 1 MHz (pF)
      - ``conductance``
-     - 1.74, 1.66
-     - 1.80, 1.70
-     - 1.75, 1.68
-     - 1.71, 1.63
+     - 1.77, 1.78, 1.78, 1.78
+     - 1.82, 1.81, 1.80, 1.81
+     - 1.78, 1.79, 1.79, 1.79
+     - 1.74, 1.75, 1.76, 1.75
+   * - HG to HGN and LG to LGN coupling (fF)
+     - ``conductance``
+     - 3.9, 10.0
+     - 3.9, 10.1
+     - 3.9, 10.0
+     - 3.9, 10.0
    * - CM loop gain at 10 Hz and at 5 MHz, HG shaper (dB)
      - ``stability``
-     - 21.4, 14.5
-     - 20.4, 12.3
-     - 21.1, 14.4
-     - 22.3, 16.2
+     - 19.8, 13.6
+     - 18.7, 11.6
+     - 19.5, 13.4
+     - 20.8, 15.2
 
 At slow cold the conveyor sink is left with 54 mV at the 50 pC peak, so it leaves saturation for a few nanoseconds.
-The LG linearity row still holds there (0.22% of full scale), but this is where the headroom of the plan is thinnest.
-After an HG overload (50 pC) VCP moves by up to 40 mV and HG needs up to 231 ns (slow hot) to come back within 1% of
+The LG linearity row still holds there (0.33% of full scale), but this is where the headroom of the plan is thinnest.
+After an HG overload (50 pC) VCP moves by up to 37 mV and HG needs up to 234 ns (slow hot) to come back within 1% of
 its full scale, which the blocks that follow must allow for. No clamp limits the HG input yet (design-review case
 DR-21).
 
-The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot and gives 3.27 fC on the drawn core
-in the same run. Its largest single sources, referred to the input, are the HG shaper's CM sense load ``xmpa``
-(0.92 fC), its CM error output ``xmpc`` (0.66 fC) and each feedback resistor (0.63 fC). The drawn mirror adds about
-1 pF to the HG input and none to HGN, so more of the CM feedback's noise turns into signal than on the schematic,
-which gave 2.91 fC before the VCP generator (``doc/noise-sweep.md``). The mirror's own noise is spread over its 78
-merged devices there.
+The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot and gives 2.62 fC on the drawn core
+in the same run. Its five largest sources, summed by device and referred to the input, are the two feedback
+resistors of the HG shaper (0.61 fC each) and three of the mirror's merged HG finger devices (0.52 fC each). The mirror
+gives 4.0 of the 6.9 fC^2 in all. Before the shaper's inputs were balanced, the HG input carried 1.8 pF and HGN
+0.05 pF, the CM sense load and the CM error output of the shaper led the list, and the total was 3.27 fC
+(``doc/noise-sweep.md``).
 
 The trim bench chooses the code at typical with the run's own mismatch draw, by a typical header made from the
 corner's header with its seed line kept. ``tests/test_seed.py`` checks that this keeps the draw: it runs ngspice on
 three devices under a slow-hot mismatch header and under the typical header made from it, compares each device's
 ``delvto`` and ``factuo`` (equal), and checks that another seed gives another draw. In the whole run the untrimmed
 error at typical printed by the typical-corner samples equals, to the last printed digit, the one that the other
-corners' samples computed at typical for the same sample (-0.25530% for sample 1).
+corners' samples computed at typical for the same sample (0.38791% for sample 1).
 
 The trim bench prints, for each sample, the code chosen at typical, the untrimmed and trimmed error at typical and
 the same at the corner (``command.log`` of each run). Every drain junction carries capacitance in the operating

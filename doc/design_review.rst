@@ -197,9 +197,9 @@ what the case would have cost.
      - HGN and LGN are twins of HG and LG in the mirror and the replica: off cascodes of the outputs' own device
        types and twin tracks beside each output, counted so that the four inputs agree. The CM chain left the
        five largest sources. The shaper's pair runs at 480 uA with 6 pF across its outputs, and the VG branch at
-       80 uA. HG noise {NOISE} fC at slow hot on the extracted core.
+       80 uA. HG noise 2.62 fC at slow hot on the extracted core (``.ci/run`` of commit 649a1b1).
      - ``noise`` bench at slow hot, printing its five largest sources by device; ``conductance`` bench prints
-       the four input capacitances at every corner, own row ``input_cap_balance`` (at most 0.1 pF, {SPREAD} pF
+       the four input capacitances at every corner, own row ``input_cap_balance`` (at most 0.1 pF, 0.027 pF
        worst).
    * - DR-26
      - HG coupled 454 fF to VCP through a track 0.28 um from the VCP track on every row, against LG's 9.6 fF,
@@ -239,14 +239,15 @@ what the case would have cost.
        all of it, in the opposite sense at slow hot. A VDD shield between the two tracks in all but the four
        outermost rows leaves 80 fF, where both slow corners come out alike. The nodes carry 1.88 (diode), 2.88 (HG)
        and 4.77 (LG) fF a finger.
-     - ``layout/wirecap.py``; ``trim`` bench at every corner, worst sample {TRIM}.
+     - ``layout/wirecap.py``; ``trim`` bench at every corner, worst sample +0.239% (slow hot), +0.217%
+       (slow cold) and -0.232% (fast cold) in the same run.
    * - DR-37
      - Balanced inputs raise the differential path's noise gain, so balance alone left 2.77 fC, short of the
        2.7 fC aim.
      - eats the margin
      - VG's branch at 80 uA with an eighth of the source resistor (xpvg from 0.30 to 0.04 fC^2), the shaper's
        pair and top sources at more current with the same widths, and 6 pF across the outputs, which narrows
-       the noise band. HG to HGN coupling 3.9 fF. Power {POWER} mW at typical.
+       the noise band. HG to HGN coupling 3.9 fF. Power 5.05 mW at typical.
      - ``noise`` bench at slow hot, five largest sources; attempts in the noise sweep note.
    * - DR-40
      - More input capacitance lowers the CM sense loop's gain, so the balance read 0.51 to 0.54% of
@@ -255,7 +256,7 @@ what the case would have cost.
      - blocks a row of the project's own
      - The twins are inside the drawn cells under channel_core, with their wire estimates in channel_core. The
        CM sense chain runs at twice its current with 2.7 kOhm of degeneration. input_cap_ratio_shift
-       {SHIFT}% worst.
+       0.27% at slow hot (0.48% before) and 0.42% worst, at fast cold.
      - ``input_cap`` at every corner; ``stability`` with the twins in place.
 
 DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, DR-23 and DR-24 from the runs of the drawn core, and DR-25 to DR-40 from the review of the drawn core (DR-27 to DR-30, DR-35, DR-36, DR-38 and DR-39 are not entered yet, see ``signoff/pending``). Each was entered here after the

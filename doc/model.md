@@ -64,15 +64,15 @@ two block decks, which run one after the other because the shaper deck needs the
 | a(I), b(I) of each copy | core: the same AC runs | fit of HG or LG current over drain current, 1 to 20 MHz |
 | F_HG, F_LG | core: the same DC sweep, HG and LG held at 0.54 VDD | current into each held input |
 | I_res | core: the same sweep at zero PMT current | current into each held input |
-| C_in of each gain | core: AC on each held input at 10 MHz | imaginary part of its current |
+| C_in of each gain, and of HGN and LGN | core: AC on each held input at 10 MHz | imaginary part of its current |
 | S_p | core: .noise of each held input's current (read as a voltage), input source the PMT current | input-referred density |
 | R_f, C_f | shaper: one rsil and one cap_cmim of the feedback's size, alone | DC current at 0.1 V, AC current |
-| L(s) | shaper: AC of each shaper on the bias block, input loaded with C_in | rational fit of Z / Z_f up to 60 MHz |
+| L(s) | shaper: AC of each shaper on the bias block, each of its two inputs loaded with the core's capacitance on it | rational fit of Z / Z_f up to 60 MHz |
 | clip | shaper: DC sweep of the input current to 200 uA | largest differential output |
 | offset | shaper: operating point | differential output at rest |
 | e_n(f) | shaper: .noise of HG, input source the test current | input-referred density less 8kT / R_f, over the admittance |
 
-The core deck holds both shaper inputs at 0.54 VDD, where the shapers hold them, and solves its operating point
+The core deck holds the four shaper inputs (HG, LG and their twins HGN and LGN) at 0.54 VDD, where the shapers hold them, and solves its operating point
 by gmin stepping straight away (`noopiter`, `gminfactor=3`), because every AC run solves it again. The bench fails
 with the deck's log named when ngspice reports an error, when a file or a value is missing or garbled, or when a fit
 gives an unstable or rising response. It prints the worst fit error of the blocks (`block_fit_error_pct`, 0.8% to

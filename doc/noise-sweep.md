@@ -176,3 +176,12 @@ resistors 0.73, top sources 0.31, pair 0.23, sinks 0.14), the replica 0.54, the 
 78.3 and 76.0 (slow_1p14V_85C), differential and CM, before the last step to 2.7 kOhm. The CM loop gain dropped a
 little because the 960 uA tail has more output conductance, and that conductance closes a second CM loop through the
 pair and the feedback network. It holds the inputs too, so the ratio shift is the figure to judge.
+
+### On the drawn core
+
+With the mirror and the replica drawn with their twins, the four inputs carry 1.74 to 1.82 pF and agree within
+0.027 pF. The `.ci/run` of commit 649a1b1 reads 2.62 fC at slow_1p14V_85C on that core (6.87 fC^2: the mirror 4.01,
+the HG shaper amplifier 0.91, its feedback resistors 0.75, the replica 0.55, the bias block 0.40 and the conveyor
+0.24, summed by device from the run's noise log), against 3.27 fC before the balance. The model's own estimate from the
+block simulations of the same run is 2.61 fC. The 1.5 fC stretch row stays out of reach, because the mirror alone
+gives 4.0 fC^2 at 100 uA.

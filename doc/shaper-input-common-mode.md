@@ -99,3 +99,27 @@ The ratio shift is from the input_cap bench and the rest from the stability benc
 the CM margin at fast cold is 5.0 degrees above the specification's 55, which is less than the other corners have.
 Fast cold is now the worst corner for the ratio shift (0.44% with 1 pF on LG), although its CM loop gain is the
 highest. The previous circuit was not run at fast cold on this bench, so we cannot say how much it moved there.
+
+## Balanced inputs
+
+Holding the inputs still leaves the CM error that the CMFB cannot remove on both inputs alike, and it turns into
+signal only through a difference between INP and INN. The drawn mirror put 1.8 pF on HG and almost nothing on HGN, so
+the CM sense and CMFB chain gave 3.06 of the 10.72 fC^2 of HG noise at slow hot. HGN and LGN are now twins of HG and
+LG in the mirror and the replica, and the four inputs agree within 0.027 pF at every corner on the extracted core
+(``.ci/run`` of commit 649a1b1, ``conductance`` bench).
+
+Balance adds about 1.7 pF to each INN, which lowers the CM sense loop's gain. The sense chain now runs at twice its
+current (20 uA a sense device) with 2.7 kOhm of degeneration instead of 10 kOhm, and the CMO diode is four units, so
+the sinks are three times it. In the same run:
+
+| Figure | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
+|---|---|---|---|---|
+| ratio shift, 1 pF on HG / LG (%) | 0.09 / 0.21 | 0.14 / 0.27 | 0.06 / 0.20 | 0.34 / 0.42 |
+| CM loop gain at 10 Hz (dB) | 19.8 | 18.7 | 19.5 | 20.8 |
+| CM loop gain at 5 MHz (dB) | 13.6 | 11.6 | 13.4 | 15.2 |
+| CM phase margin, worst shaper (deg) | 76.5 | 80.7 | 77.1 | 71.7 |
+| differential phase margin, worst shaper (deg) | 76.6 | 78.6 | 77.0 | 74.3 |
+
+The CM loop gain is lower than with the 10 kOhm chain, and the ratio still moves less, because the input pair's
+larger tail (960 uA) closes a second CM loop through the pair and the feedback network that also holds the inputs.
+The attempts are in the noise sweep note, under Balanced shaper inputs.
