@@ -100,26 +100,7 @@ wrdata core_sweep.txt v(in) i(vdrain) i(vhg) i(vlg)
 * shaper input capacitance at 10 MHz, PMT source quiet
 alter ipmt dc=0
 alter ipmt acmag=0
-alter vhg acmag=1
-ac lin 1 10meg 10meg
-let hg_input_f = imag(-i(vhg)) / (2 * pi * 10e6)
-echo "hg_input_f = $&hg_input_f"
-alter vhg acmag=0
-alter vlg acmag=1
-ac lin 1 10meg 10meg
-let lg_input_f = imag(-i(vlg)) / (2 * pi * 10e6)
-echo "lg_input_f = $&lg_input_f"
-alter vlg acmag=0
-alter vhgn acmag=1
-ac lin 1 10meg 10meg
-let hgn_input_f = imag(-i(vhgn)) / (2 * pi * 10e6)
-echo "hgn_input_f = $&hgn_input_f"
-alter vhgn acmag=0
-alter vlgn acmag=1
-ac lin 1 10meg 10meg
-let lgn_input_f = imag(-i(vlgn)) / (2 * pi * 10e6)
-echo "lgn_input_f = $&lgn_input_f"
-alter vlgn acmag=0
+{input_caps}
 alter ipmt acmag=1
 
 * parallel noise at rest, referred to the PMT current
@@ -132,6 +113,12 @@ wrdata core_noise_lg.txt inoise_spectrum
 echo "core noise done"
 .endc
 """
+
+INPUT_CAP = """alter v{net} acmag=1
+ac lin 1 10meg 10meg
+let {net}_input_f = imag(-i(v{net})) / (2 * pi * 10e6)
+echo "{net}_input_f = $&{net}_input_f"
+alter v{net} acmag=0"""
 
 AC_RUN = """alter ipmt dc={current}u
 ac dec 10 1meg 20meg
@@ -252,8 +239,9 @@ def channel_deck():
 
 def core_deck():
     runs = "\n".join(AC_RUN.format(current=current, index=index) for index, current in enumerate(AC_CURRENTS_UA))
+    caps = "\n".join(INPUT_CAP.format(net=net) for net in INPUTS)
     return CORE.format(root=ROOT, code=CODE, sweep_start=SWEEP_START_UA, sweep_stop=SWEEP_STOP_UA,
-                       sweep_step=SWEEP_STEP_UA, ac_runs=runs)
+                       sweep_step=SWEEP_STEP_UA, ac_runs=runs, input_caps=caps)
 
 
 def shaper_deck(input_f):
