@@ -84,7 +84,10 @@ The table below holds every row of the specification and of the project's own co
 columns: every cell from its schematic (``signoff sim --schematic`` of each bench at commit 649a1b1), and the
 ``.ci/run`` of commit 649a1b1 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica, the
 mirror and the trim from their extraction and the shapers and the bias from the schematic. The circuits are the
-same in both. Every row is met in the extracted column.
+same in both. Every row is met in the extracted column. On the schematic two of the project's own rows miss:
+the dummy counts on HGN, LGN and LG are set for the drawn mirror, whose twin tracks carry as much wire as the
+outputs, so without that wiring the inputs differ by 0.36 to 0.38 pF (input_cap_balance), and 1 pF on LG moves the
+ratio by 0.504% at fast cold (input_cap_ratio_shift, 0.42% on the extracted core).
 
 .. include:: results.rst
 
