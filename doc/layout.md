@@ -115,14 +115,15 @@ and the supply into differential signal. The array sets HG's capacitance, and of
 on VDD) bring the other three inputs up to it: 454 on LG, 342 on HGN and 525 on LGN. They stand in rows of their own,
 five under the array and five over it, from the array outwards LG, LGN, LG, LGN and HGN, each row with a 0.8 um
 Metal3 track over its drains. The counts were set on the extracted core with the conductance bench
-(`signoff sim signoff/frontend.toml conductance --corner CORNER` on the drawn conveyor, mirror, trim and replica):
+(`signoff sim signoff/frontend.toml conductance --corner CORNER` on the drawn conveyor, mirror, trim and replica).
+In the `.ci/run` of commit 649a1b1:
 
 | Corner | HG (pF) | LG (pF) | HGN (pF) | LGN (pF) | Spread (pF) | HG to HGN (fF) |
 |---|---:|---:|---:|---:|---:|---:|
-| typ_1p20V_27C | 1.770 | 1.776 | 1.776 | 1.776 | 0.006 | 3.9 |
-| slow_1p14V_85C | 1.823 | 1.809 | 1.796 | 1.807 | 0.026 | 3.9 |
-| slow_1p14V_m20C | 1.779 | 1.793 | 1.787 | 1.793 | 0.015 | 3.9 |
-| fast_1p26V_m20C | 1.743 | 1.749 | 1.758 | 1.750 | 0.015 | 3.9 |
+| typ_1p20V_27C | 1.771 | 1.777 | 1.777 | 1.777 | 0.006 | 3.9 |
+| slow_1p14V_85C | 1.824 | 1.811 | 1.797 | 1.809 | 0.027 | 3.9 |
+| slow_1p14V_m20C | 1.780 | 1.794 | 1.788 | 1.794 | 0.014 | 3.9 |
+| fast_1p26V_m20C | 1.744 | 1.750 | 1.759 | 1.751 | 0.015 | 3.9 |
 
 The spread stays well inside the 0.1 pF of the input_cap_balance row. An off cascode does not weigh what an on one
 does, and HGN's twin tracks already carry as much wire as HG's, so the counts are not finger ratios.
@@ -434,15 +435,16 @@ on a loaded machine) and the bench, again with `klu`, was run on Magic's netlist
 The drift stays more than ten times inside the row's limit. slow_1p14V_m20C, fast_1p26V_m20C and the flatness bench
 on the rc mirror were not run.
 
-The channel benches on the core with the twins, each with the conveyor, mirror, trim and replica drawn and the
-bias and shaper from their schematics (`signoff sim signoff/frontend.toml BENCH --corner CORNER`):
+The channel benches on the core with the twins, from the `.ci/run` of commit 649a1b1, with the conveyor, mirror,
+trim and replica drawn and the bias and the reworked shaper from their schematics:
 
 | Bench | Figure | Corner | Value | Row |
 |---|---|---|---|---|
-| noise | hg_enc_fc (fC) | slow_1p14V_85C | 2.77 (3.27 before the twins) | at most 3, met |
-| flatness | ratio flatness (%) | typ_1p20V_27C | 0.051 (0.046 before) | at most 0.3, met |
-| mirror_sweep | compression_pct (%) | fast_1p26V_m20C | 0.095 | at most 0.2, met |
-| mirror_sweep | compression_pct (%) | slow_1p14V_85C | 0.178 (0.178 on the schematic) | at most 0.2, met |
+| noise | hg_enc_fc (fC) | slow_1p14V_85C | 2.62 (3.27 before the twins) | at most 3, met |
+| conductance | input_cap_spread_pf (pF) | every corner | 0.006 to 0.027 | at most 0.1, met |
+| flatness | ratio flatness (%) | typ_1p20V_27C | 0.089 | at most 0.3, met |
+| mirror_sweep | compression_pct (%) | slow_1p14V_85C | 0.178 | at most 0.2, met |
+| trim | ratio_trimmed, worst of 10 samples (%) | slow_1p14V_85C | 0.239 | within 0.5, met |
 
 signoff labels these rows "met on the schematic" although the four cells come from their extractions. The
 input capacitances at all four corners are in the table under Input dummies.
