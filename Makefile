@@ -36,7 +36,8 @@ typical: setup layout
 	@cat build/signoff/frontend.sim.channel/spec/table.md
 	@tail -n +3 build/signoff/frontend.sim.power/spec/table.md
 
-test: setup pytest signoff
+# the drawn GDS first, so the array measurement's test reads the real mirror
+test: setup layout-gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

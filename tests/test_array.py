@@ -1,12 +1,11 @@
 import math
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-db = pytest.importorskip("klayout.db")
-
-from frontend import array  # noqa: E402
-from frontend.array import ArrayError, Figure, Unit  # noqa: E402
+from frontend import array
+from frontend.array import ArrayError, Figure, Unit
 
 ROOT = Path(__file__).resolve().parents[1]
 
