@@ -91,7 +91,7 @@ layout) stands in `signoff/pending` (see Open items).
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, draws the layout, runs the channel and power benches at the typical corner and prints their results table |
-| `make test` | installs the Python packages, runs the Python tests, draws the layout, then `signoff run` on every configuration in `signoff/` |
+| `make test` | installs the Python packages, draws the layout, runs the Python tests (one reads the drawn mirror), extracts and merges the drawn cells, then `signoff run` on every configuration in `signoff/` |
 | `make sweeps` | the long sweeps on the model, into `doc/sweeps/` (not part of CI) |
 | `make plots` | the datasheet's plots from the last whole run, into `doc/plots/` (not part of CI) |
 
