@@ -434,6 +434,40 @@ on a loaded machine) and the bench, again with `klu`, was run on Magic's netlist
 The drift stays more than ten times inside the row's limit. slow_1p14V_m20C, fast_1p26V_m20C and the flatness bench
 on the rc mirror were not run.
 
+The drawing with the shield (commit c7bfe72) was extracted once more with `parasitics = "rc"`, by
+`signoff extract` on a scratch configuration that names the mirror alone, in a copy of commit 653e80b outside the
+repository. Magic wrote 4286 devices, 58000 wire resistors and 258 coupling capacitors (the capacitance-only
+netlist has the same devices and 65 capacitors) in 5.3 minutes of one core, and netgen matched it to the schematic,
+with the ports in the schematic's order (VDD DRAIN HG LG FEED VCP HGN LGN). Once the straps are resistive
+nearly every finger has nodes of its own, and `layout/merge.py` finds only 4250 devices in it, so the channel
+benches simulated Magic's netlist as written. A copy of `signoff/frontend.toml` named it as the mirror's
+`extracted`, with the conveyor, trim and replica from their merged capacitance-only netlists and the bias and
+shaper from their schematics. `klu` was added to the options of the flatness and trim decks in that copy. The
+capacitance-only figures below are from the same copy and the same decks, except the flatness, which ran without `klu`.
+
+| Command | Figure | Capacitance only | rc |
+|---|---|---|---|
+| `signoff sim CONFIG flatness --corner typ_1p20V_27C` | ratio_deviation_pct (%) | 0.0891 | stopped after 40 min |
+| `signoff sim CONFIG trim --corner typ_1p20V_27C --samples 0` | typ_untrimmed_error_pct (%) | 0.4067 | not run |
+| | ratio_error_pct (%), code | 0.0807, 34 | not run |
+| `signoff sim CONFIG trim --corner slow_1p14V_85C --samples 0` | untrimmed_error_pct (%) | 0.5501 | time-out at 30 min |
+| | ratio_error_pct (%) | 0.2356 | time-out at 30 min |
+| `signoff sim CONFIG trim --corner slow_1p14V_m20C --samples 0` | untrimmed_error_pct (%) | 0.5115 | not run |
+| | ratio_error_pct (%) | 0.1774 | not run |
+
+The capacitance-only flatness run took 4.3 minutes and the trim runs 36 to 42 s each. On the rc mirror the
+flatness deck, with signoff's time-out doubled (`patience = 2`), passed its operating point within 2 minutes and
+was stopped in the transient after 40 minutes of one core. The trim bench at slow_1p14V_85C reached signoff's
+time-out of 30 minutes for a command bench and printed no figure, because the bench prints only when it ends.
+Every trim run repeats the search at typical, so that run would have given the typical figures as well, and the
+run at typ_1p20V_27C was stopped after a minute in its favour. slow_1p14V_m20C was not run, since it needs the
+same search. Neither the flatness nor the trimmed ratio of the rc mirror is known, and merging fingers will not
+make the netlist fast enough to find them.
+
+In the operating point of the flatness run (100 uA at rest), the source-to-gate voltage of every diode, HG, LG and
+feed finger agrees within a microvolt and VDD varies by 30 uV over the array, so the straps can move the ratio
+only as the current rises.
+
 The channel benches on the core with the twins, each with the conveyor, mirror, trim and replica drawn and the
 bias and shaper from their schematics (`signoff sim signoff/frontend.toml BENCH --corner CORNER`):
 
