@@ -97,12 +97,12 @@ layout) stands in `signoff/pending` (see Open items).
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
-The `.ci/run` of commit 5efba9c took 10.2 minutes of wall time and 58.8 minutes of processor time (the `user`
-figure of `time`) on 8 cores, on a clean clone with an empty HOME, and its figures equal those of the run of
-649a1b1 above to the last printed digit. Most of it is `signoff run signoff/frontend.toml`, whose rows took 8.1
+The `.ci/run` of commit 2408f11 took 9.6 minutes of wall time and 60.6 minutes of processor time (the `user` figure
+of `time`) on 8 cores, on a clean clone with an empty HOME, and that of 5efba9c 10.2 and 58.8 minutes. Both printed
+the figures of the run of 649a1b1 above to the last digit. Most of it is `signoff run signoff/frontend.toml`, whose rows took 8.1
 minutes. The longest single run is the flatness bench at typical, about 4.8 minutes by its run folder's file times,
 then the linearity bench (about 3.7 minutes a corner) and the input_cap bench (about 2 minutes a corner). The trim
-bench runs its 40 samples side by side in about 2.7 minutes. The Python tests take 13 s. The same run of 649a1b1
+bench runs its 40 samples side by side in about 2.7 minutes. The Python tests take 14 s. The same run of 649a1b1
 took 16.4 minutes and 100 processor minutes while other simulations shared the machine, and its Python tests alone
 took 5.8 minutes before the model tests' reference convolution went through the FFT. CI aims at 30 minutes.
 
