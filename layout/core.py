@@ -572,14 +572,18 @@ def mirror(layout):
         d.box(METAL1, first - CONTACT / 2, row.top - 0.01, first + CONTACT / 2, bar[3])
         d.box(METAL1, first - CONTACT / 2, bar[1], bar[0], bar[3])
 
-    # a row of the unit's own finger and cascode, every terminal on VDD
-    def unit_dummy_row(y0):
-        vdd_bar(y0)
-        y_finger = y0 + 1.6
+    # two-finger dummies at both ends of a row, every terminal on VDD
+    def row_ends(y0, y_finger):
         for x in (row_left, right_dummy):
             finger = Mos(d, x, y_finger, 4, 1, 2, "pmos")
             cascode = Mos(d, x + 0.5, y_finger + CASCODE_RISE, 8, 0.5, 2, "pmos")
             tie_dummy(d, finger, cascode, y0 + 0.99)
+
+    # a row of the unit's own finger and cascode, every terminal on VDD
+    def unit_dummy_row(y0):
+        vdd_bar(y0)
+        y_finger = y0 + 1.6
+        row_ends(y0, y_finger)
         for column in range(columns):
             mirror_unit(d, "S", first_slot + SLOT * column, y0 + 0.99, y_finger, None)
 
@@ -608,10 +612,7 @@ def mirror(layout):
                 branch(net, row, y_finger + offset, height, lg_units[row])
         for offset in SHIELDS + ([] if row in SOURCE_SHIELD_SKIPPED else [SOURCE_SHIELD]):
             d.box(METAL3, 0.0, y_finger + offset - SHIELD_WIDTH / 2, width, y_finger + offset + SHIELD_WIDTH / 2)
-        for x in (row_left, right_dummy):
-            finger = Mos(d, x, y_finger, 4, 1, 2, "pmos")
-            cascode = Mos(d, x + 0.5, y_finger + CASCODE_RISE, 8, 0.5, 2, "pmos")
-            tie_dummy(d, finger, cascode, y0 + 0.99)
+        row_ends(y0, y_finger)
         for column in range(-(columns // 2), columns // 2 + 1):
             x = first_slot + SLOT * (column + columns // 2)
             unit = mirror_unit(d, plan[(column, row)], x, y0 + 0.99, y_finger, tracks)
@@ -645,8 +646,7 @@ def mirror(layout):
     # free half of the gap right of the centre to a Metal3 pad under the array
     feed_x = centre + SLOT
     feed_pad = -4.6
-    for column in (feed.columns[4],):
-        via2(d, column, feed_y)
+    via2(d, feed.columns[4], feed_y)
     d.box(METAL3, feed.columns[4] - 0.4, feed_y - 0.1, feed_x + 0.4, feed_y + 0.1)
     via3(d, feed_x, feed_y)
     d.box(METAL4, feed_x - TRUNK / 2, feed_pad - 0.3, feed_x + TRUNK / 2, feed_y + 0.3)
