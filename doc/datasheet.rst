@@ -46,7 +46,10 @@ VCM at rest by half the differential output, so it must accept a common mode fro
 The trim step is 5/64 of a finger over 47.5, or 0.164% of the LG gain. Code 32 is the nominal ratio, and codes 0 and
 63 reach -5.26% and +5.10%. The production procedure injects 0.5 pC and 4 pC at codes 16 and 48, solves for the code
 at which the slope ratio is 8.00 (the inverse ratio is linear in the code), verifies that code and its two neighbours
-and keeps the best. On a tester each reading is the mean of 256 pulses. The channel has no clocked logic: the trim
+and keeps the best. On a tester each reading is the mean of 256 pulses. The code chosen at typical holds the ratio
+within 0.5% at the four signed-off corners. At fast MOS, 1.14 V and 85 C it does not: one mismatch sample of 40
+reads +0.579% and the ratio moves from typical by +0.278% on average with a sigma of 0.116% (trim bench,
+``signoff sim`` at that crossing, extracted core). The channel has no clocked logic: the trim
 bits are static pins and the procedure is Python on the tester, so there is no logic bench, flow or logic fault.
 
 .. image:: plots/trim_steps.png

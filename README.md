@@ -7,8 +7,9 @@ charge from the pulse, and each shaper's two inputs are a balanced pair: HGN and
 drawn mirror and replica, with matching dummies and tracks, so the four inputs carry the same capacitance.
 Both copies hang off one gate node, so the gain ratio of 8.00 is set by finger counts in one array instead of by an
 input impedance that moves with charge. A 6-bit trim on the LG copy takes out the mismatch, and the code chosen at
-typical conditions is held at every corner. The channel runs from 1.2 V on sg13_lv devices, rsil and cap_cmim,
-except two rppd resistors in the VCP generator that are still to be replaced (see Open items), and carries no
+typical conditions is held at the four signed-off corners. It is not held at fast MOS, 1.14 V and 85 C, where one
+sample of 40 reads +0.579% after trim (see Open items). The channel runs from 1.2 V on sg13_lv devices, rsil and
+cap_cmim, except two rppd resistors in the VCP generator that are still to be replaced (see Open items), and carries no
 clocked logic: the trim code is six static pins.
 
 ```
@@ -45,6 +46,7 @@ row.
 | the same, every corner | 0.25 to 0.48 V | 0.270 V (HG) | fast_1p26V_m20C | met |
 | ratio after trim, 10 samples a corner | within 0.5% | +0.239% | slow_1p14V_85C | met |
 | ratio before trim (stretch, reported) | none | -0.24 to +1.19% | all | printed |
+| ratio after trim, fast MOS at 1.14 V and 85 C, 40 samples | within 0.5% | +0.579% | ff, 1.14 V, 85 C | **missed** |
 | ratio flatness, 0.2 to 5 pC | 0.3% | 0.089% | typ_1p20V_27C | met |
 | LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.39% | slow_1p14V_85C | met |
 | HG noise, estimated from .noise | 3 fC | 2.62 fC | slow_1p14V_85C | met |
@@ -54,6 +56,11 @@ row.
 | bias start-up from a 1 us supply ramp, every bias line and both outputs | 2 us | 1.79 us | slow_1p14V_85C | met |
 | power at rest | 6.5 mW | 5.05 mW | typ_1p20V_27C | met |
 | model against transistors, LG peak, 1 to 50 pC | 2% | 1.10% | slow_1p14V_85C | met |
+
+The row at fast MOS, 1.14 V and 85 C (bcs passives) is of the project's own configuration and comes from `signoff
+sim signoff/frontend.toml trim --corner fast_1p26V_m20C --at vdd=1.14 --at temp=85 --samples 40` on the extracted
+core, not from the run above. The held code's ratio moves from typical by +0.278% on average there, with a sigma
+of 0.116%.
 
 The HG noise was 3.27 fC on the drawn core before each shaper's inputs were made a balanced pair. The balance took
 the shaper's CM feedback chain out of the five largest sources, and the shaper's pair and VG now run at more current
@@ -83,8 +90,9 @@ mirror's picture by `make layout-picture`.
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today every
-configuration ends in SIGNOFF PASS, and what the specification and the plan still ask for beyond its rows (the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today
+`frontend` ends in SIGNOFF OPEN, because the trimmed ratio at fast MOS, 1.14 V and 85 C is missed and pending, and
+every other configuration in SIGNOFF PASS. What the specification and the plan still ask for beyond its rows (the
 rppd in the VCP generator, the supply bench, the model reading the circuits' own netlist, the shaper and bias
 layout) stands in `signoff/pending` (see Open items).
 
@@ -127,7 +135,8 @@ model parameters it used.
 
 ## Open items
 
-Every row of the specification and of the project's own configurations is met on the extracted core. What stands in
+Every row of the specification and of the project's own configurations is met on the extracted core, except the
+trimmed ratio at fast MOS, 1.14 V and 85 C. What stands in
 `signoff/pending` is what is still to be built or shown:
 
 - The VCP generator still uses two rppd resistors, which the specification does not allow (design-review case DR-30).
@@ -136,6 +145,8 @@ Every row of the specification and of the project's own configurations is met on
 - The model bench still types in the shaper's feedback network and the channel's wire loads (DR-35).
 - The gain per pC against charge, the output levels at 50 pC for the ADC and the HG recovery against a linear pulse
   are not printed yet (DR-28, DR-29).
+- The trimmed ratio misses at fast MOS, 1.14 V and 85 C: +0.579% in one sample of 40. The shaper amplifier's
+  PMOS output cascodes are left at the edge of saturation there, and the shaper gain moves with the corner.
 - The HG overload has no clamp (DR-21), and the mirror compression and the input conductance miss at crossings of
   the corners that the locked corners do not hold (`doc/crossed-corners.md`).
 - The shaper amplifier and the bias are not drawn yet.
