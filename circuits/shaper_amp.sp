@@ -19,14 +19,14 @@ xcfilter_vtail vtail_filtered VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u $ 10 uA diode, long to cut DIBL
 xmb1 vbp ibias_filtered VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
 xmp0 vbpx vbp VDD VDD sg13_lv_pmos w=10u l=1u $ top-source unit, 20 uA
-xmp0c vbp vbpc vbpx VDD sg13_lv_pmos w=20u l=1u ng=2 $ holds the unit at the top-source drain voltage
+xmp0c vbp vbpc vbpx VDD sg13_lv_pmos w=20u l=0.5u ng=2 $ holds the unit at the top-source drain voltage
 
 * tail replica
 * The tail is close to triode at slow cold, so its gate comes from a replica
 * input device at VCM stacked on a replica tail. The main tail then carries
 * its exact ratio at the resting common mode, saturated or not.
 xmp1 repx vbp_filtered VDD VDD sg13_lv_pmos w=30u l=1u ng=3 $ three units, 60 uA
-xmp1c vtail vbpc repx VDD sg13_lv_pmos w=60u l=1u ng=6 $ three cascode units
+xmp1c vtail vbpc repx VDD sg13_lv_pmos w=60u l=0.5u ng=6 $ three cascode units
 xmri vtail VCM reptail VSS sg13_lv_nmos w=40u l=0.5u ng=4 $ input pair density, 1.5 uA/um
 xmrt reptail vtail VSS VSS sg13_lv_nmos w=30u l=2u ng=6 $ tail density, 2 uA/um
 
@@ -37,8 +37,8 @@ xrbn ncasrc VSS VSS rsil w=0.5u l=643u $ 9 kOhm, 0.18 V across the sinks
 
 * PMOS cascode bias
 xmb2 vbpc ibias_filtered VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 20 uA
-xmbp vbpc vbpc pcasrc VDD sg13_lv_pmos w=20u l=1u ng=2 $ cascode density, 1 uA/um
-xrbp VDD pcasrc VSS rsil w=0.5u l=1071u $ 15 kOhm, 0.3 V across the top sources, 0.36 V at slow hot
+xmbp vbpc vbpc pcasrc VDD sg13_lv_pmos w=20u l=0.5u ng=2 $ cascode density, 1 uA/um
+xrbp VDD pcasrc VSS rsil w=0.5u l=964u $ 13.5 kOhm, 0.26 V across the top sources, 0.2 to 0.31 V over corners
 
 * input pair and tail
 * The pair is near weak inversion, so its gm follows the current and not the width.
@@ -51,11 +51,12 @@ xmtp1 foldn vbp_filtered VDD VDD sg13_lv_pmos w=360u l=1u ng=36 $ 720 uA, 36x un
 xmtp2 foldp vbp_filtered VDD VDD sg13_lv_pmos w=360u l=1u ng=36
 
 * PMOS cascodes
-* The cascodes and every unit cascoded at vbpc run at 1 uA/um, so OUTP stays
-* saturated up to about 0.6 V at slow hot. Denser cascodes compress the HG peak
-* there, and wider ones add noise at the fold nodes.
-xmcp1 OUTN vbpc foldn VDD sg13_lv_pmos w=240u l=1u ng=24 $ 240 uA, 1 uA/um for a low saturation voltage
-xmcp2 OUTP vbpc foldp VDD sg13_lv_pmos w=240u l=1u ng=24
+* The cascodes and every unit cascoded at vbpc run at 1 uA/um on 0.5 um, so they
+* stay saturated at fast MOS, 1.14 V and 85 C, where the outputs rest only 0.52 V
+* below VDD. Longer or denser cascodes there let the shaper gain, and with it the
+* trimmed ratio, move with the corner. Wider ones add noise at the fold nodes.
+xmcp1 OUTN vbpc foldn VDD sg13_lv_pmos w=240u l=0.5u ng=24 $ 240 uA, 1 uA/um for a low saturation voltage
+xmcp2 OUTP vbpc foldp VDD sg13_lv_pmos w=240u l=0.5u ng=24
 
 * NMOS cascodes and CM-controlled sinks
 * OUTN sinks the whole anode current plus the load charge, so the sinks run at
@@ -96,16 +97,16 @@ xmt2 cms2 vtail_filtered VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 xmt3 cms3 vtail_filtered VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 xmt4 cms4 vtail_filtered VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 xmpa sensex cmsense VDD VDD sg13_lv_pmos w=10u l=0.5u $ 40 uA, short and dense for a fast cmsense node
-xmpac cmsense vbpc sensex VDD sg13_lv_pmos w=40u l=1u ng=4 $ two cascode units
+xmpac cmsense vbpc sensex VDD sg13_lv_pmos w=40u l=0.5u ng=4 $ two cascode units
 xmpb refx cmref VDD VDD sg13_lv_pmos w=10u l=0.5u $ matching load on the reference side
-xmpbc cmref vbpc refx VDD sg13_lv_pmos w=40u l=1u ng=4
+xmpbc cmref vbpc refx VDD sg13_lv_pmos w=40u l=0.5u ng=4
 
 * CM error output
 * Every PMOS here and in the bias units is cascoded at vbpc, so all of them sit
 * at the top-source drain voltage. The CM offset is the residue of the folded
 * current balance divided by the CMFB transconductance.
 xmpc cmox cmsense VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 $ 80 uA at balance
-xmpcc CMO vbpc cmox VDD sg13_lv_pmos w=80u l=1u ng=8 $ four cascode units
+xmpcc CMO vbpc cmox VDD sg13_lv_pmos w=80u l=0.5u ng=8 $ four cascode units
 xmnd ndx CMO VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 $ sink density, 4 uA/um
 xmndc CMO vbnc ndx VSS sg13_lv_nmos w=40u l=2u ng=8 $ same drain voltage as the sinks
 
