@@ -16,14 +16,23 @@ CONFIGURATIONS = [ROOT / "signoff/frontend.limits.toml", ROOT / "signoff/fronten
 
 
 def judged_corners():
-    """The corners at which each row is judged, for rows that name theirs."""
+    """The corners at which each row is judged, for rows that name theirs. A row moved off its corners by `at` is
+    shown where the run put it."""
     corners = {}
     for path in CONFIGURATIONS:
         with open(path, "rb") as stream:
             for spec in tomllib.load(stream).get("spec", []):
-                if "corners" in spec:
+                if "at" in spec:
+                    corners[spec["name"]] = None
+                elif "corners" in spec:
                     corners[spec["name"]] = spec["corners"]
     return corners
+
+
+def place(where):
+    """The corner of a values.csv record, with any temperature and supply that the row's `at` set."""
+    words = where.replace(",", " ").split()
+    return " ".join([words[0]] + [word for word in words[1:] if word.startswith(("temp=", "vdd="))])
 
 
 def cell(values):
@@ -37,7 +46,7 @@ def read(values_csv):
     found, units = defaultdict(lambda: defaultdict(list)), {}
     with open(values_csv) as stream:
         for record in csv.DictReader(stream):
-            corner = record["where"].split()[0]
+            corner = place(record["where"])
             found[record["row"]][corner].append(float(record["value"]))
             units[record["row"]] = record["unit"]
     return found, units
@@ -55,7 +64,10 @@ def table(columns):
     lines += [f"     - {name}" for name, *_ in readings]
     judged = judged_corners()
     for row in rows:
-        for corner in judged.get(row, CORNERS):
+        places = judged.get(row, CORNERS)
+        if places is None:
+            places = sorted({corner for _, found, _, _ in readings for corner in found.get(row, {})})
+        for corner in places:
             cells = [cell(found[row].get(corner, [])) if row in found else "" for _, found, _, _ in readings]
             if any(cells):
                 lines += [f"   * - {row}", f"     - {units[row]}", f"     - {corner}"] + [f"     - {text}" for text in cells]
