@@ -23,9 +23,9 @@ time constant. It peaks about 35 ns after the pulse starts.
 At power-up the beta multiplier's start-up branch releases once the core current flows, and the bias lines follow.
 The start-up bench ramps VDD from zero in 1 us and takes the time after which every bias line (VCM, VG, VBN, VCN,
 VCP, DUMP and both shaper references) and both outputs stay within 2 mV, and the core current within 1%, of a
-channel that started settled. In the ``.ci/run`` of commit 649a1b1 that is 1.44 us at typical, 1.79 us at slow hot,
-1.65 us at slow cold and 1.25 us at fast cold. VCP, with its 50 pF, is the last line to settle at every corner but
-fast cold, where the LG output's common mode settles 23 ns after it.
+channel that started settled. In ``signoff run signoff/frontend.toml`` at commit 405294d that is 1.45 us at typical,
+1.79 us at slow hot, 1.65 us at slow cold and 1.24 us at fast cold. VCP, with its 50 pF, is the last line to settle at
+every corner but fast cold, where the LG output's common mode settles 13 ns after it.
 The blocks that follow should not take a pulse before then.
 
 Every cascode of the mirror and the trim has its gate at VCP. The bias block makes VDD - VCP from a Vsg multiplier
@@ -47,10 +47,11 @@ The trim step is 5/64 of a finger over 47.5, or 0.164% of the LG gain. Code 32 i
 63 reach -5.26% and +5.10%. The production procedure injects 0.5 pC and 4 pC at codes 16 and 48, solves for the code
 at which the slope ratio is 8.00 (the inverse ratio is linear in the code), verifies that code and its two neighbours
 and keeps the best. On a tester each reading is the mean of 256 pulses. The code chosen at typical holds the ratio
-within 0.5% at the four signed-off corners. At fast MOS, 1.14 V and 85 C it does not: one mismatch sample of 40
-reads +0.579% and the ratio moves from typical by +0.278% on average with a sigma of 0.116% (trim bench,
-``signoff sim`` at that crossing, extracted core). The channel has no clocked logic: the trim
-bits are static pins and the procedure is Python on the tester, so there is no logic bench, flow or logic fault.
+within 0.5% at every corner and at the twelve crossings of 1.14 and 1.26 V, -20 and 85 C with typical, slow and fast
+MOS. Over 40 mismatch samples at each crossing the trimmed error stays within -0.316 to +0.382% (trim bench,
+``signoff sim`` at commit 690ca70, extracted core, each crossing in the crossed corners note). The channel has no
+clocked logic: the trim bits are static pins and the procedure is Python on the tester, so there is no logic bench,
+flow or logic fault.
 
 .. image:: plots/trim_steps.png
 
@@ -84,13 +85,12 @@ Results
 -------
 
 The table below holds every row of the specification and of the project's own configuration, per corner, in two
-columns: every cell from its schematic (``signoff sim --schematic`` of each bench at commit 649a1b1), and the
-``.ci/run`` of commit 649a1b1 (the whole ``signoff run signoff/frontend.toml``), with the conveyor, the replica, the
-mirror and the trim from their extraction and the shapers and the bias from the schematic. The circuits are the
-same in both. Every row is met in the extracted column. On the schematic two of the project's own rows miss:
-the dummy counts on HGN, LGN and LG are set for the drawn mirror, whose twin tracks carry as much wire as the
-outputs, so without that wiring the inputs differ by 0.36 to 0.38 pF (input_cap_balance), and 1 pF on LG moves the
-ratio by 0.504% at fast cold (input_cap_ratio_shift, 0.42% on the extracted core).
+columns: every cell from its schematic (``signoff sim --schematic`` of every bench at commit 690ca70), and
+``signoff run signoff/frontend.toml`` at commit 405294d, with the conveyor, the replica, the mirror and the trim from
+their extraction and the shapers and the bias from the schematic. The circuits are the same in both. Every row is
+met in the extracted column. On the schematic one of the project's own rows misses: the dummy counts on HGN, LGN
+and LG are set for the drawn mirror, whose twin tracks carry as much wire as the outputs, so without that wiring
+the inputs differ by 0.36 to 0.38 pF (input_cap_balance).
 
 .. include:: results.rst
 
@@ -106,7 +106,7 @@ ratio by 0.504% at fast cold (input_cap_ratio_shift, 0.42% on the extracted core
 
 .. image:: plots/noise_spectrum.png
 
-The plots come from the logs of the ``.ci/run`` of commit 649a1b1, by ``make plots``.
+The plots come from the logs of ``signoff run signoff/frontend.toml`` at commit 405294d, by ``make plots``.
 
 Model
 -----
@@ -114,7 +114,7 @@ Model
 The model follows one pulse through the conveyor's input pole, the mirror's gate section and DC transfer, the trim
 law and each shaper's transimpedance with its loop gain and clipping, and gives each gain, the ratio against the
 code, the nonlinearity, the pedestal and the ENC. ``doc/model.md`` gives its equations and where each parameter is
-read. The model bench of the same ``.ci/run`` gives, at code 32 without mismatch (model, then the extracted core):
+read. The model bench of the same run gives, at code 32 without mismatch (model, then the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -125,44 +125,44 @@ read. The model bench of the same ``.ci/run`` gives, at code 32 without mismatch
      - slow_1p14V_m20C
      - fast_1p26V_m20C
    * - LG peak, largest error 1 to 50 pC (%)
-     - 0.69
-     - 1.10
-     - 0.48
-     - 0.48
+     - 0.68
+     - 1.08
+     - 0.47
+     - 0.47
    * - HG gain (mV/pC)
-     - 47.15, 47.11
-     - 49.15, 49.04
-     - 44.82, 44.86
-     - 43.27, 43.26
+     - 46.98, 46.92
+     - 48.96, 48.81
+     - 44.63, 44.66
+     - 43.13, 43.12
    * - LG gain (mV/pC)
-     - 5.884, 5.862
-     - 6.131, 6.095
-     - 5.589, 5.577
-     - 5.403, 5.395
+     - 5.862, 5.842
+     - 6.108, 6.071
+     - 5.566, 5.555
+     - 5.385, 5.377
    * - ratio, untrimmed
-     - 8.013, 8.035
-     - 8.016, 8.045
-     - 8.019, 8.043
-     - 8.009, 8.019
+     - 8.013, 8.031
+     - 8.016, 8.041
+     - 8.019, 8.040
+     - 8.009, 8.020
    * - HG pedestal (mV)
-     - 8.49, 8.71
-     - 9.56, 10.40
+     - 8.50, 8.72
+     - 9.56, 10.41
      - 4.51, 4.52
      - 7.91, 7.98
    * - LG INL, 1 to 50 pC (% FS)
-     - 0.29, 0.33
-     - 0.37, 0.39
-     - 0.21, 0.32
+     - 0.28, 0.32
+     - 0.37, 0.38
+     - 0.21, 0.31
      - 0.22, 0.25
    * - HG ENC, model (fC)
+     - 2.58
      - 2.60
-     - 2.61
-     - 2.28
-     - 2.74
+     - 2.27
+     - 2.71
 
-The model reads 0.1 to 0.4% under the transistors' untrimmed ratio, so trim codes come from the transistors (or
-from the tester), never from the model. Its HG ENC at slow hot (2.61 fC) is within 0.01 fC of the noise bench on the
-whole extracted channel (2.62 fC).
+The model reads 0.1 to 0.3% under the transistors' untrimmed ratio, so trim codes come from the transistors (or
+from the tester), never from the model. Its HG ENC at slow hot (2.60 fC) is within 0.01 fC of the noise bench on the
+whole extracted channel (2.61 fC).
 
 Long sweeps
 -----------
@@ -176,7 +176,7 @@ CSV files beside the plots in ``doc/sweeps/`` name the run and the parameters.
 
 .. image:: sweeps/noise_shaping.png
 
-Over this range the HG ENC rises with the shaping time, from 3.0 fC at 10 ns to 5.7 fC at 100 ns (typical). Only Cf
+Over this range the HG ENC rises with the shaping time, from 2.4 fC at 10 ns to 3.8 fC at 100 ns (typical). Only Cf
 changes from point to point, and the closed-loop factor is kept as fitted at the design's 25 ns.
 
 Drawn core
@@ -201,7 +201,7 @@ Design-review runs
 ------------------
 
 Each design-review case has a run that prints what it needs, beside the rows. These figures are from the same
-``.ci/run``, with the drawn conveyor, replica, mirror and trim.
+run, with the drawn conveyor, replica, mirror and trim.
 
 .. list-table::
    :header-rows: 1
@@ -239,15 +239,15 @@ Each design-review case has a run that prints what it needs, beside the rows. Th
    * - least Vsd of the LG cascode (V)
      - ``linearity``
      - 0.193
-     - 0.143
+     - 0.144
      - 0.144
      - 0.251
    * - HG peak at 50 pC, saturated (V)
      - ``linearity``
      - 0.693
-     - 0.671
-     - 0.645
-     - 0.710
+     - 0.673
+     - 0.644
+     - 0.708
    * - VCP excursion during the 50 pC pulse (mV)
      - ``linearity``
      - 35
@@ -258,7 +258,7 @@ Each design-review case has a run that prints what it needs, beside the rows. Th
      - ``linearity``
      - 158
      - 234
-     - 169
+     - 170
      - 103
    * - HG, LG, HGN and LGN input capacitance at 1 MHz (pF)
      - ``conductance``
@@ -276,19 +276,19 @@ Each design-review case has a run that prints what it needs, beside the rows. Th
      - ``stability``
      - 19.8, 13.6
      - 18.7, 11.6
-     - 19.5, 13.4
-     - 20.8, 15.2
+     - 19.4, 13.4
+     - 20.7, 15.5
 
 At slow cold the conveyor sink is left with 54 mV at the 50 pC peak, so it leaves saturation for a few nanoseconds.
-The LG linearity row still holds there (0.33% of full scale), but this is where the headroom of the plan is thinnest.
+The LG linearity row still holds there (0.30% of full scale), but this is where the headroom of the plan is thinnest.
 After an HG overload (50 pC) VCP moves by up to 37 mV and HG needs up to 234 ns (slow hot) to come back within 1% of
 its full scale, which the blocks that follow must allow for. No clamp limits the HG input yet (design-review case
 DR-21).
 
-The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot and gives 2.62 fC on the drawn core
+The noise bench integrates the HG output noise from 1 kHz to 10 GHz at slow hot and gives 2.61 fC on the drawn core
 in the same run. Its five largest sources, summed by device and referred to the input, are the two feedback
 resistors of the HG shaper (0.61 fC each) and three of the mirror's merged HG finger devices (0.52 fC each). The mirror
-gives 4.0 of the 6.9 fC^2 in all. Before the shaper's inputs were balanced, the HG input carried 1.8 pF and HGN
+gives 4.0 of the 6.8 fC^2 in all. Before the shaper's inputs were balanced, the HG input carried 1.8 pF and HGN
 0.05 pF, the CM sense load and the CM error output of the shaper led the list, and the total was 3.27 fC
 (``doc/noise-sweep.md``).
 
@@ -297,7 +297,7 @@ corner's header with its seed line kept. ``tests/test_seed.py`` checks that this
 three devices under a slow-hot mismatch header and under the typical header made from it, compares each device's
 ``delvto`` and ``factuo`` (equal), and checks that another seed gives another draw. In the whole run the untrimmed
 error at typical printed by the typical-corner samples equals, to the last printed digit, the one that the other
-corners' samples computed at typical for the same sample (0.38791% for sample 1).
+corners' samples computed at typical for the same sample (0.35987% for sample 1).
 
 The trim bench prints, for each sample, the code chosen at typical, the untrimmed and trimmed error at typical and
 the same at the corner (``command.log`` of each run). Every drain junction carries capacitance in the operating

@@ -258,6 +258,12 @@ what the case would have cost.
        CM sense chain runs at twice its current with 2.7 kOhm of degeneration. input_cap_ratio_shift
        0.27% at slow hot (0.48% before) and 0.42% worst, at fast cold.
      - ``input_cap`` at every corner; ``stability`` with the twins in place.
+   * - DR-50
+     - Trimmed ratio +0.579% at fast MOS, 1.14 V and 85 C, because the shaper's PMOS output cascodes sat at the
+       edge of saturation.
+     - blocks a row
+     - Cascodes on 0.5 um, 13.5 kOhm under their bias.
+     - ``trim`` bench, own row ``ratio_trimmed_fast_1p14V_85C``, 40 samples.
 
-DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, DR-23 and DR-24 from the runs of the drawn core, and DR-25 to DR-40 from the review of the drawn core (DR-27 to DR-30, DR-35, DR-36, DR-38 and DR-39 are not entered yet, see ``signoff/pending``). Each was entered here after the
+DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, DR-23 and DR-24 from the runs of the drawn core, DR-25 to DR-40 from the review of the drawn core and DR-50 from a run at a crossing of the corners (DR-27 to DR-30, DR-35, DR-36, DR-38 and DR-39 are not entered yet, see ``signoff/pending``). Each was entered here after the
 shortest run that shows it, where its part exists.

@@ -14,6 +14,9 @@ from .measure import NUMBER, line_fit, read_values
 
 CORNERS = ["typ_1p20V_27C", "slow_1p14V_85C", "slow_1p14V_m20C", "fast_1p26V_m20C"]
 
+# the own row's crossing, by its run folders' prefix, and its label
+CROSSING = ("fast_1p26V_m20C_temp_85_vdd_1.14", "fast MOS\n1p14V_85C")
+
 
 def peaks(log, count):
     values = read_values(log.read_text(), [f"{kind}{index}" for kind in ("q", "hg", "lg") for index in range(count)])
@@ -57,15 +60,21 @@ def flatness(spec, out):
 
 def trim(spec, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for position, corner in enumerate(CORNERS):
-        for log in sorted((spec / "trim").glob(f"{corner}_sample_*/command.log")):
+    places = CORNERS + [CROSSING[0]]
+    for position, place in enumerate(places):
+        logs = sorted((spec / "trim").glob(f"{place}_sample_*/command.log"))
+        if not logs:
+            raise ValueError(f"{place}: the trim bench left no samples")
+        for log in logs:
             values = read_values(log.read_text(), ["untrimmed_error_pct", "ratio_error_pct"])
             axes.plot([position - 0.15, position + 0.15], [values["untrimmed_error_pct"], values["ratio_error_pct"]],
                       color="tab:blue", alpha=0.4, marker="o", markersize=3)
     axes.axhspan(-0.5, 0.5, color="tab:green", alpha=0.1)
-    axes.set_xticks(range(len(CORNERS)), [re.sub(r"_", "\n", corner, count=1) for corner in CORNERS], fontsize=7)
+    labels = [re.sub(r"_", "\n", corner, count=1) for corner in CORNERS] + [CROSSING[1]]
+    axes.set_xticks(range(len(places)), labels, fontsize=7)
     axes.set_ylabel("ratio error from 8.00 (%)")
-    axes.set_title("Untrimmed (left) and trimmed (right), 10 samples, trim bench\ndrawn conveyor, replica, mirror and trim", fontsize=9)
+    axes.set_title("Untrimmed (left) and trimmed (right), trim bench,\n10 samples a corner, 40 at the crossing, "
+                   "drawn core", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "ratio_trim.png")

@@ -7,10 +7,10 @@ charge from the pulse, and each shaper's two inputs are a balanced pair: HGN and
 drawn mirror and replica, with matching dummies and tracks, so the four inputs carry the same capacitance.
 Both copies hang off one gate node, so the gain ratio of 8.00 is set by finger counts in one array instead of by an
 input impedance that moves with charge. A 6-bit trim on the LG copy takes out the mismatch, and the code chosen at
-typical conditions is held at the four signed-off corners. It is not held at fast MOS, 1.14 V and 85 C, where one
-sample of 40 reads +0.579% after trim (see Open items). The channel runs from 1.2 V on sg13_lv devices, rsil and
-cap_cmim, except two rppd resistors in the VCP generator that are still to be replaced (see Open items), and carries no
-clocked logic: the trim code is six static pins.
+typical conditions is held at every corner, and at every crossing of 1.14 to 1.26 V and -20 to 85 C with typical,
+slow and fast MOS. The channel runs from 1.2 V on sg13_lv devices, rsil and cap_cmim, except two rppd resistors in
+the VCP generator that are still to be replaced (see Open items), and carries no clocked logic: the trim code is six
+static pins.
 
 ```
              VDD                                           B5..B0 (pins)
@@ -30,8 +30,9 @@ clocked logic: the trim code is six static pins.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 649a1b1 on a clean clone with an empty HOME (the whole `signoff
-run` of every configuration, which ended in SIGNOFF PASS for `frontend`, `conveyor`, `mirror`, `replica` and `trim`).
+Every figure below is from `signoff run signoff/frontend.toml` at commit 405294d, which ended in SIGNOFF PASS, and
+the drawn cells' own rows from the `.ci/run` of commit 649a1b1 (SIGNOFF PASS for `conveyor`, `mirror`, `replica` and
+`trim`, whose cells have not changed since).
 The conveyor, the replica, the mirror and the trim are simulated from their extraction (Magic's netlists with parallel
 fingers merged), and the shapers and the bias from their schematics. signoff labels every row of the `frontend`
 configuration "met on the schematic", because that configuration is of kind models; the header of each run's
@@ -42,25 +43,26 @@ row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| HG full scale at 6.25 pC and LG at 50 pC, typical | 0.28 to 0.44 V | 0.295 V (HG) | typ_1p20V_27C | met |
+| HG full scale at 6.25 pC and LG at 50 pC, typical | 0.28 to 0.44 V | 0.293 V (HG) | typ_1p20V_27C | met |
 | the same, every corner | 0.25 to 0.48 V | 0.270 V (HG) | fast_1p26V_m20C | met |
-| ratio after trim, 10 samples a corner | within 0.5% | +0.239% | slow_1p14V_85C | met |
-| ratio before trim (stretch, reported) | none | -0.24 to +1.19% | all | printed |
-| ratio after trim, fast MOS at 1.14 V and 85 C, 40 samples | within 0.5% | +0.579% | ff, 1.14 V, 85 C | **missed** |
-| ratio flatness, 0.2 to 5 pC | 0.3% | 0.089% | typ_1p20V_27C | met |
-| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.39% | slow_1p14V_85C | met |
-| HG noise, estimated from .noise | 3 fC | 2.62 fC | slow_1p14V_85C | met |
-| HG noise, stretch | 1.5 fC | 2.62 fC | slow_1p14V_85C | printed |
-| differential phase margin, both shapers in place | 60 deg | 74.3 deg | fast_1p26V_m20C | met |
-| common-mode phase margin, both shapers in place | 55 deg | 71.7 deg | fast_1p26V_m20C | met |
+| ratio after trim, 10 samples a corner | within 0.5% | +0.284% | slow_1p14V_m20C | met |
+| ratio before trim (stretch, reported) | none | -0.27 to +1.23% | all | printed |
+| ratio after trim, fast MOS at 1.14 V and 85 C, 40 samples (own row) | within 0.5% | +0.295% | ff, 1.14 V, 85 C | met |
+| ratio flatness, 0.2 to 5 pC | 0.3% | 0.071% | typ_1p20V_27C | met |
+| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.38% | slow_1p14V_85C | met |
+| HG noise, estimated from .noise | 3 fC | 2.61 fC | slow_1p14V_85C | met |
+| HG noise, stretch | 1.5 fC | 2.61 fC | slow_1p14V_85C | printed |
+| differential phase margin, both shapers in place | 60 deg | 81.0 deg | fast_1p26V_m20C | met |
+| common-mode phase margin, both shapers in place | 55 deg | 75.8 deg | fast_1p26V_m20C | met |
 | bias start-up from a 1 us supply ramp, every bias line and both outputs | 2 us | 1.79 us | slow_1p14V_85C | met |
 | power at rest | 6.5 mW | 5.05 mW | typ_1p20V_27C | met |
-| model against transistors, LG peak, 1 to 50 pC | 2% | 1.10% | slow_1p14V_85C | met |
+| model against transistors, LG peak, 1 to 50 pC | 2% | 1.08% | slow_1p14V_85C | met |
 
-The row at fast MOS, 1.14 V and 85 C (bcs passives) is of the project's own configuration and comes from `signoff
-sim signoff/frontend.toml trim --corner fast_1p26V_m20C --at vdd=1.14 --at temp=85 --samples 40` on the extracted
-core, not from the run above. The held code's ratio moves from typical by +0.278% on average there, with a sigma
-of 0.116%.
+The row at fast MOS, 1.14 V and 85 C (bcs passives) is of the project's own configuration. It holds the crossing
+where the shaper amplifier's PMOS output cascodes have the least headroom, and prints beside it the held code's
+change of ratio from typical (+0.062% on average, with a sigma of 0.086%). Over 40 samples at each of the twelve
+crossings of 1.14 and 1.26 V, -20 and 85 C and typical, slow and fast MOS, the trimmed ratio stays within -0.316 to
++0.382% (`doc/crossed-corners.md`, Trimmed ratio at every crossing).
 
 The HG noise was 3.27 fC on the drawn core before each shaper's inputs were made a balanced pair. The balance took
 the shaper's CM feedback chain out of the five largest sources, and the shaper's pair and VG now run at more current
@@ -71,9 +73,9 @@ The project's own rows keep the design-review cases (see `doc/design_review.rst`
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | trim span, code 0 and code 63 against 32 | beyond -5% and +5% | -5.27% and +5.09% | slow_1p14V_m20C | met |
-| code 31 to 32 step at the peak of 4 pC | 0.12 to 0.21% | 0.139 to 0.159% | all | met |
+| code 31 to 32 step at the peak of 4 pC | 0.12 to 0.21% | 0.139 to 0.157% | all | met |
 | 0.2 pC ratio at ten times tighter tolerance | 0.03% | 0.0006% | typ_1p20V_27C | met |
-| 1 pF on either shaper input, untrimmed ratio shift | 0.5% | 0.420% | fast_1p26V_m20C | met |
+| 1 pF on either shaper input, untrimmed ratio shift | 0.5% | 0.327% | fast_1p26V_m20C | met |
 | largest difference of the four shaper inputs' capacitance | 0.1 pF | 0.027 pF | slow_1p14V_85C | met |
 | mirror compression, rest to the 50 pC peak | 0.2% | 0.178% | slow_1p14V_85C | met |
 | conductance on a shaper input | 0.5 uS | 0.455 uS (HG) | fast_1p26V_m20C | met |
@@ -90,9 +92,8 @@ mirror's picture by `make layout-picture`.
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today
-`frontend` ends in SIGNOFF OPEN, because the trimmed ratio at fast MOS, 1.14 V and 85 C is missed and pending, and
-every other configuration in SIGNOFF PASS. What the specification and the plan still ask for beyond its rows (the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today every
+configuration ends in SIGNOFF PASS, and what the specification and the plan still ask for beyond its rows (the
 rppd in the VCP generator, the supply bench, the model reading the circuits' own netlist, the shaper and bias
 layout) stands in `signoff/pending` (see Open items).
 
@@ -107,12 +108,17 @@ layout) stands in `signoff/pending` (see Open items).
 
 The `.ci/run` of commit 2408f11 took 9.6 minutes of wall time and 60.6 minutes of processor time (the `user` figure
 of `time`) on 8 cores, on a clean clone with an empty HOME, and that of 5efba9c 10.2 and 58.8 minutes. Both printed
-the figures of the run of 649a1b1 above to the last digit. Most of it is `signoff run signoff/frontend.toml`, whose rows took 8.1
-minutes. The longest single run is the flatness bench at typical, about 4.8 minutes by its run folder's file times,
+the figures of the run of 649a1b1 to the last digit. Most of it is `signoff run signoff/frontend.toml`, whose rows
+took 8.1 minutes. The longest single run is the flatness bench at typical, about 4.8 minutes by its run folder's file times,
 then the linearity bench (about 3.7 minutes a corner) and the input_cap bench (about 2 minutes a corner). The trim
 bench runs its 40 samples side by side in about 2.7 minutes. The Python tests take 14 s. The same run of 649a1b1
 took 16.4 minutes and 100 processor minutes while other simulations shared the machine, and its Python tests alone
 took 5.8 minutes before the model tests' reference convolution went through the FFT. CI aims at 30 minutes.
+
+Since then the trim bench runs 40 more samples, at fast MOS, 1.14 V and 85 C, for its own row. On another 8-core
+machine, about half as fast per core (its flatness bench took 9.7 minutes), `signoff run signoff/frontend.toml` of
+commit 405294d took 24.9 minutes of wall time and 176 processor minutes, and the trim bench's 40 samples at that
+crossing alone 5.5 and 38.5.
 
 Sweeps too long for CI run on the model: `make sweeps` runs the model bench at typical and, from its parameters,
 the ratio at all 64 codes, the LG linearity from 1 to 50 pC in 0.5 pC steps, and the noise spectrum with the HG ENC
@@ -135,8 +141,7 @@ model parameters it used.
 
 ## Open items
 
-Every row of the specification and of the project's own configurations is met on the extracted core, except the
-trimmed ratio at fast MOS, 1.14 V and 85 C. What stands in
+Every row of the specification and of the project's own configurations is met on the extracted core. What stands in
 `signoff/pending` is what is still to be built or shown:
 
 - The VCP generator still uses two rppd resistors, which the specification does not allow (design-review case DR-30).
@@ -145,8 +150,6 @@ trimmed ratio at fast MOS, 1.14 V and 85 C. What stands in
 - The model bench still types in the shaper's feedback network and the channel's wire loads (DR-35).
 - The gain per pC against charge, the output levels at 50 pC for the ADC and the HG recovery against a linear pulse
   are not printed yet (DR-28, DR-29).
-- The trimmed ratio misses at fast MOS, 1.14 V and 85 C: +0.579% in one sample of 40. The shaper amplifier's
-  PMOS output cascodes are left at the edge of saturation there, and the shaper gain moves with the corner.
 - The HG overload has no clamp (DR-21), and the mirror compression and the input conductance miss at crossings of
   the corners that the locked corners do not hold (`doc/crossed-corners.md`).
 - The shaper amplifier and the bias are not drawn yet.

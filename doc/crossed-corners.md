@@ -54,3 +54,33 @@ The linearity is mended at both crossings and the compression at fastmos_slowrc.
 compresses 0.55%. Its cascode window was not swept, so we do not know yet whether any VCP holds the row there. Both
 inputs' leakage conductance is above the row as well. The other crossings were not run again. These misses are listed in `signoff/pending`
 under `crossed_corners`, and the locked corners stay as they are.
+
+## Trimmed ratio at every crossing
+
+The trim bench ran at the twelve crossings of 1.14 and 1.26 V, -20 and 85 C and typical, slow and fast MOS, each with
+the passives of its MOS corner (typical, wcs and bcs), over 40 mismatch samples. For each sample the code is chosen
+at typical with that sample's draw and held at the crossing. Every figure is `signoff sim signoff/frontend.toml trim
+--corner CORNER --at vdd=VDD --at temp=TEMP --samples 40` at commit 690ca70, with the conveyor, mirror, trim and
+replica from their extraction and the shapers and bias from their schematics. Drift is the held code's change of
+ratio from typical.
+
+| MOS | VDD (V) | Temperature (C) | After trim, least to greatest (%) | Drift, mean (%) | Drift, sigma (%) |
+|---|---|---|---|---|---|
+| tt | 1.14 | -20 | -0.183 to +0.210 | +0.011 | 0.065 |
+| tt | 1.14 | 85 | -0.152 to +0.301 | +0.094 | 0.062 |
+| tt | 1.26 | -20 | -0.233 to +0.224 | -0.028 | 0.065 |
+| tt | 1.26 | 85 | -0.187 to +0.289 | +0.035 | 0.065 |
+| ss | 1.14 | -20 | -0.092 to +0.382 | +0.092 | 0.092 |
+| ss | 1.14 | 85 | -0.073 to +0.316 | +0.124 | 0.050 |
+| ss | 1.26 | -20 | -0.178 to +0.314 | +0.040 | 0.087 |
+| ss | 1.26 | 85 | -0.102 to +0.319 | +0.080 | 0.050 |
+| ff | 1.14 | -20 | -0.200 to +0.167 | -0.063 | 0.052 |
+| ff | 1.14 | 85 | -0.230 to +0.295 | +0.062 | 0.086 |
+| ff | 1.26 | -20 | -0.316 to +0.126 | -0.107 | 0.059 |
+| ff | 1.26 | 85 | -0.258 to +0.267 | 0.000 | 0.087 |
+
+Every sample holds 0.5% at every crossing. The widest is slow MOS at 1.14 V and -20 C (+0.382%), a locked corner,
+where the drift's sigma is also largest. Fast MOS at 1.14 V and 85 C is kept as an own row of every signoff run
+(`ratio_trimmed_fast_1p14V_85C`, with its drift's mean and sigma printed beside it), because that is where the
+shaper amplifier's PMOS output cascodes have the least headroom. Before they moved to 0.5 um it read +0.579% in one
+sample of 40 (failure note "Trimmed ratio drifts at fast MOS, 1.14 V and 85 C").

@@ -469,16 +469,16 @@ In the operating point of the flatness run (100 uA at rest), the source-to-gate 
 feed finger agrees within a microvolt and VDD varies by 30 uV over the array, so the straps can move the ratio
 only as the current rises.
 
-The channel benches on the core with the twins, from the `.ci/run` of commit 649a1b1, with the conveyor, mirror,
-trim and replica drawn and the bias and the reworked shaper from their schematics:
+The channel benches on the core with the twins, from `signoff run signoff/frontend.toml` at commit 405294d, with the
+conveyor, mirror, trim and replica drawn and the bias and the shaper from their schematics:
 
 | Bench | Figure | Corner | Value | Row |
 |---|---|---|---|---|
-| noise | hg_enc_fc (fC) | slow_1p14V_85C | 2.62 (3.27 before the twins) | at most 3, met |
+| noise | hg_enc_fc (fC) | slow_1p14V_85C | 2.61 (3.27 before the twins) | at most 3, met |
 | conductance | input_cap_spread_pf (pF) | every corner | 0.006 to 0.027 | at most 0.1, met |
-| flatness | ratio flatness (%) | typ_1p20V_27C | 0.089 | at most 0.3, met |
+| flatness | ratio flatness (%) | typ_1p20V_27C | 0.071 | at most 0.3, met |
 | mirror_sweep | compression_pct (%) | slow_1p14V_85C | 0.178 | at most 0.2, met |
-| trim | ratio_trimmed, worst of 10 samples (%) | slow_1p14V_85C | 0.239 | within 0.5, met |
+| trim | ratio_trimmed, worst of 10 samples (%) | slow_1p14V_m20C | 0.284 | within 0.5, met |
 
 signoff labels these rows "met on the schematic" although the four cells come from their extractions. The
 input capacitances at all four corners are in the table under Input dummies.

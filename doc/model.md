@@ -38,7 +38,7 @@ output:
     V(s) = L(s) R_f / (1 + s R_f C_f) I(s),    L(s) = (n0 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2 + d3 s^3)
 
 L(0) = T0 / (1 + T0) holds the finite loop gain. L(s) needs a pole-zero pair near 6 MHz as well as its poles near
-50 MHz and above, because it rises a little between 1 and 10 MHz (from 0.967 to 0.983 at typical).
+50 MHz and above, because it rises a little between 1 and 10 MHz (from 0.976 to 0.992 at typical).
 
 **Pedestal.** At rest the replica leaves a residual current I_res on each shaper input, so the output rests at
 I_res R_f L(0) plus the shaper's offset. The residual moves with the code by (n_LG - 47.5) I_rest / 760.
@@ -76,43 +76,43 @@ The core deck holds the four shaper inputs (HG, LG and their twins HGN and LGN) 
 by gmin stepping straight away (`noopiter`, `gminfactor=3`), because every AC run solves it again. The bench fails
 with the deck's log named when ngspice reports an error, when a file or a value is missing or garbled, or when a fit
 gives an unstable or rising response. It prints the worst fit error of the blocks (`block_fit_error_pct`, 0.8% to
-2.0%) and how far the AC poles of the conveyor stray from its DC formula (`conveyor_pole_error_pct`, 1.3% to 4.7%).
+2.3%) and how far the AC poles of the conveyor stray from its DC formula (`conveyor_pole_error_pct`, 1.1% to 4.3%).
 
 | Parameter | typ_1p20V_27C | slow_1p14V_85C | slow_1p14V_m20C | fast_1p26V_m20C |
 |---|---|---|---|---|
 | 1/g_in at rest (Ohm) | 381 | 478 | 403 | 293 |
-| C_IN (pF) | 0.46 | 0.42 | 0.46 | 0.49 |
-| LG mirror a at rest, at 2.5 mA above (ns) | 9.08, 1.12 | 12.50, 1.30 | 7.20, 0.98 | 6.71, 1.02 |
+| C_IN (pF) | 0.29 | 0.27 | 0.30 | 0.30 |
+| LG mirror a at rest, at 2.5 mA above (ns) | 9.53, 1.18 | 13.05, 1.37 | 7.72, 1.03 | 7.05, 1.07 |
 | R_f (Ohm), C_f (pF) | 4909, 5.00 | 6607, 5.50 | 4784, 5.50 | 3611, 4.50 |
-| shaper loop gain T0 | 30.2 | 31.6 | 29.3 | 30.1 |
-| clip (V) | 0.735 | 0.712 | 0.679 | 0.679 |
+| shaper loop gain T0 | 38.4 | 37.4 | 36.7 | 38.9 |
+| clip (V) | 0.719 | 0.709 | 0.667 | 0.684 |
 
 ## Model against transistors
 
-Each row is one `signoff sim signoff/frontend.toml model --corner CORNER --out build/model_CORNER`. The transistor
+Both tables are from the model bench of `signoff run signoff/frontend.toml` at commit 405294d. The transistor
 figures are the whole channel with the extracted conveyor, mirror, trim and replica (merged fingers) and the
 schematics of the shapers and the bias, at code 32 with no mismatch. Gains are slopes over 1, 2 and 4 pC, and the
 HG output is saturated from 15 pC on.
 
 | Corner | lg_peak_error_pct | HG gain (mV/pC) model, transistors | LG gain (mV/pC) model, transistors | Ratio model, transistors | HG pedestal (mV) model, transistors | LG INL (% FS) model, transistors | HG ENC (fC), model |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_27C | 1.05 | 46.49, 46.46 | 5.815, 5.791 | 7.995, 8.023 | 8.38, 8.38 | 0.28, 0.30 | 3.33 |
-| slow_1p14V_85C | 1.79 | 47.95, 48.23 | 6.004, 6.022 | 7.987, 8.010 | 9.47, 9.43 | 0.36, 0.37 | 3.30 |
-| slow_1p14V_m20C | 1.11 | 44.26, 44.35 | 5.526, 5.514 | 8.009, 8.044 | 4.45, 4.44 | 0.20, 0.22 | 2.88 |
-| fast_1p26V_m20C | 1.03 | 42.75, 42.80 | 5.344, 5.330 | 7.999, 8.030 | 7.80, 7.81 | 0.22, 0.39 | 3.64 |
+| typ_1p20V_27C | 0.68 | 46.98, 46.92 | 5.862, 5.842 | 8.013, 8.031 | 8.50, 8.72 | 0.28, 0.32 | 2.58 |
+| slow_1p14V_85C | 1.08 | 48.96, 48.81 | 6.108, 6.071 | 8.016, 8.041 | 9.56, 10.41 | 0.37, 0.38 | 2.60 |
+| slow_1p14V_m20C | 0.47 | 44.63, 44.66 | 5.566, 5.555 | 8.019, 8.040 | 4.51, 4.52 | 0.21, 0.31 | 2.27 |
+| fast_1p26V_m20C | 0.47 | 43.13, 43.12 | 5.385, 5.377 | 8.009, 8.020 | 7.91, 7.98 | 0.22, 0.25 | 2.71 |
 
-The model sits 0.1% to 0.7% above the transistors from 1 to 8 pC and 0.6% to 1.8% below them from 15 to 50 pC.
-The low side comes from the HG overload, which the model leaves out. A scratch run at typical of the core with the
-HG input held at 0.54 VDD and LG into its own shaper gave 0.1490 V at 25 pC, against 0.1488 V from the model and
-0.1504 V from the whole channel, where HG clips and its input rises. The rise reaches LG through the 53 fF that the
-mirror's extraction holds between the HG and LG nets (`Cw17`). The same whole-channel transient with that one
-capacitor taken out of a scratch copy of the merged mirror gave 0.1484 V. The model has no HG input voltage, so it
-cannot carry this term, and the LG peak of the drawn channel is about 1% higher with HG overloaded than it would
-be from its own current. The high side is the mirror near rest. In a
-scratch transient of the core alone at typical, the model's LG current for 1 pC peaked 1.2% above the core's with
-the same charge, and its second-order fit at rest is off by about 1% near 20 MHz. The model's HG/LG ratio is 0.3% to
-0.4% under the transistors' untrimmed one at every corner, so a trim code must come from the transistors. The noise
-bench's own HG figure at slow_1p14V_85C (3.33 fC, in the results table) is about 1% above the model's 3.30 fC.
+The model sits 0.05% to 1.1% above the transistors from 1 to 8 pC and up to 0.46% below them from 15 to 50 pC. The
+low side comes from the HG overload, which the model leaves out. On an earlier build, a scratch run at typical of the
+core with the HG input held at 0.54 VDD and LG into its own shaper gave 0.1490 V at 25 pC, against 0.1488 V from the
+model and 0.1504 V from the whole channel, where HG clips and its input rises. The rise reaches LG through the 53 fF
+that the mirror's extraction holds between the HG and LG nets (`Cw17`). The same whole-channel transient with that
+one capacitor taken out of a scratch copy of the merged mirror gave 0.1484 V. The model has no HG input voltage, so
+it cannot carry this term, and on that build the LG peak of the drawn channel was about 1% higher with HG overloaded
+than it would have been from its own current. The high side is the mirror near rest. In a scratch transient of the
+core alone at typical, the model's LG current for 1 pC peaked 1.2% above the core's with the same charge, and its
+second-order fit at rest is off by about 1% near 20 MHz. The model's HG/LG ratio is 0.1% to 0.3% under the
+transistors' untrimmed one at every corner, so a trim code must come from the transistors. The noise bench's own HG
+figure at slow_1p14V_85C (2.61 fC in the same run) is within 0.01 fC of the model's 2.60 fC.
 
-A whole model bench run takes 30 s to 41 s of wall time and 37 s to 51 s of CPU a corner on this machine, most of it
-in the channel's transient (1 ns step, reltol 1e-4).
+A whole model bench run took 2.3 to 2.7 minutes of wall time and 87 s to 123 s of CPU a corner in that run
+(`model_seconds`, `model_cpu_seconds`), most of it in the channel's transient (1 ns step, reltol 1e-4).

@@ -26,13 +26,15 @@ code 32 at typical and at each crossing and prints the change of ratio. Without 
 | both, `xrbp` 13.5 kOhm (kept) | +0.053 | 0.015 |
 
 A lower `xrbp` alone takes the headroom from the top sources at slow cold, where they already had the least. The
-shorter cascodes need about 30 mV less at every corner, so the kept change moves only 35 mV from the top sources.
-With it both the top sources and the cascodes keep about 50 mV above saturation at fast MOS, 1.14 V and 85 C.
-Over 40 mismatch seeds at each of the twelve crossings of 1.14 and 1.26 V, -20 and 85 C and typical, slow and fast
-MOS, the largest change of ratio from typical was 0.345% (slow MOS, 1.14 V, -20 C, where the old circuit read
-0.372%), and the mean at fast MOS, 1.14 V and 85 C fell from +0.279% to +0.055% with the sigma from 0.114% to
-0.088%.
+shorter cascodes need about 25 mV less at every corner, so the kept change moves only about 20 mV from the top
+sources. With it both the top sources and the cascodes keep about 50 mV above saturation at fast MOS, 1.14 V and 85
+C. With a 1 ns step over 40 mismatch seeds at each of the twelve crossings of 1.14 and 1.26 V, -20 and 85 C and
+typical, slow and fast MOS, the largest change of ratio from typical was 0.345% (slow MOS, 1.14 V, -20 C, where the
+old circuit read 0.372% over the 39 seeds whose operating point the script solved), and the mean at fast MOS, 1.14 V
+and 85 C fell from +0.279% to +0.055% with the sigma from 0.114% to 0.088%.
 
 **Fix.** The PMOS cascodes and every unit cascoded at `vbpc` run on 0.5 um, and `xrbp` is 13.5 kOhm. The trim
 bench at fast MOS, 1.14 V and 85 C now reads -0.230 to +0.295% after trim over 40 samples, with a drift of
-+0.062% on average and a sigma of 0.086% (`signoff sim`, extracted core, commit 690ca70).
++0.062% on average and a sigma of 0.086% (`signoff sim`, extracted core, commit 690ca70). Over 40 samples at each
+of the twelve crossings the trimmed ratio stays within -0.316 to +0.382% (the crossed corners note, Trimmed ratio
+at every crossing).
