@@ -50,6 +50,20 @@ def test_noiseless_trim_finds_the_best_code(mismatch):
     assert abs(result.error_pct) <= 0.164 / 2 + 1e-6
 
 
+def test_drift_is_the_held_ratio_against_typical():
+    typical = Channel(0).read([32])[0]
+    corner = Channel(-0.4).read([32])[0]
+    # LG fell by 0.4%, so the ratio rose by 1/0.996 - 1
+    assert trim.drift_percent(corner, typical) == pytest.approx((1 / 0.996 - 1) * 100, rel=1e-9)
+    assert trim.drift_percent(typical, corner) == pytest.approx((0.996 - 1) * 100, rel=1e-9)
+
+
+def test_drift_of_two_codes_fails():
+    channel = Channel(0)
+    with pytest.raises(TrimError):
+        trim.drift_percent(*channel.read([31, 32]))
+
+
 def test_mid_code_ratio_is_the_target():
     assert Channel(0).read([32])[0].ratio == pytest.approx(8.0, rel=1e-12)
 

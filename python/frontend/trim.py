@@ -53,6 +53,13 @@ def error_percent(ratio, target=TARGET):
     return (ratio / target - 1) * 100
 
 
+def drift_percent(held, typical):
+    """Change of one code's ratio from its typical reading to another corner's, in percent."""
+    if held.code != typical.code:
+        raise TrimError(f"the drift compares one code, not {held.code} with {typical.code}")
+    return (held.ratio / typical.ratio - 1) * 100
+
+
 def solve(first, second, target=TARGET):
     """The code, rounded and clamped, at which the line through 1/ratio of two readings meets 1/target."""
     if first.code == second.code:

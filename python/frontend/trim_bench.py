@@ -254,7 +254,7 @@ def main():
     print(f"typ_untrimmed_error_pct = {trim.error_percent(seen[32].ratio):.5f}")
     print(f"untrimmed_error_pct = {trim.error_percent(middle.ratio):.5f}")
     print(f"ratio_error_pct = {trim.error_percent(held.ratio):.5f}")
-    print(f"drift_pct = {(held.ratio / seen[result.code].ratio - 1) * 100:.5f}")
+    print(f"drift_pct = {trim.drift_percent(held, seen[result.code]):.5f}")
     for code, reading in seen.items():
         print(f"typ_ratio_code_{code} = {reading.ratio:.6f}")
     print(f"trim_seconds = {time.monotonic() - started:.1f}")
