@@ -118,7 +118,9 @@ took 5.8 minutes before the model tests' reference convolution went through the 
 Since then the trim bench runs 40 more samples, at fast MOS, 1.14 V and 85 C, for its own row. On another 8-core
 machine, about half as fast per core (its flatness bench took 9.7 minutes), `signoff run signoff/frontend.toml` of
 commit 405294d took 24.9 minutes of wall time and 176 processor minutes, and the trim bench's 40 samples at that
-crossing alone 5.5 and 38.5.
+crossing alone 5.5 and 38.5. On the same machine the `.ci/run` of commit 0a1d87c, on a clean clone with an empty
+HOME, took 27.8 minutes of wall time and 174.8 processor minutes and printed the `frontend` figures above to the
+last digit (an identical values.csv).
 
 Sweeps too long for CI run on the model: `make sweeps` runs the model bench at typical and, from its parameters,
 the ratio at all 64 codes, the LG linearity from 1 to 50 pC in 0.5 pC steps, and the noise spectrum with the HG ENC
