@@ -40,7 +40,7 @@ rref_series ref_anode ref_in 10
 .save v(in) v(outhg_p) v(outhg_n) v(outlg_p) v(outlg_n)
 + v(xdut.vcm) v(xdut.ibhg) v(xdut.iblg) v(xdut.xcore.vg) v(xdut.xcore.vbn) v(xdut.xcore.vcn)
 + v(xdut.xcore.vcp) v(xdut.xcore.dump) v(xdut.xcore.xbias.core_sense) v(xdut.xcore.xbias.startup_sense)
-+ v(ref_hg_p) v(ref_hg_n) v(ref_lg_p) v(ref_lg_n)
++ v(ref_in) v(ref_hg_p) v(ref_hg_n) v(ref_lg_p) v(ref_lg_n)
 + v(xref.vcm) v(xref.ibhg) v(xref.iblg) v(xref.xcore.vg) v(xref.xcore.vbn) v(xref.xcore.vcn)
 + v(xref.xcore.vcp) v(xref.xcore.dump) v(xref.xcore.xbias.core_sense)
 
@@ -56,6 +56,7 @@ let ref_lg_pedestal = v(ref_lg_p) - v(ref_lg_n)
 meas tran core_op find v(xref.xcore.xbias.core_sense) at=5u
 meas tran vcm_op find v(xref.vcm) at=5u
 meas tran vg_op find v(xref.xcore.vg) at=5u
+meas tran in_op find v(ref_in) at=5u
 meas tran vbn_op find v(xref.xcore.vbn) at=5u
 meas tran vcn_op find v(xref.xcore.vcn) at=5u
 meas tran vcp_op find v(xref.xcore.vcp) at=5u
