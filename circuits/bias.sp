@@ -41,9 +41,11 @@ xrcn cn_source VSS VSS rsil w=0.5u l=1966u $ 27 kOhm, sink unit drain near 0.27 
 * No cascode on this source because vg_raw sits near 0.8 V, above the VCP cascode range.
 * VG noise moves IN across the anode capacitance, so the branch runs at 80 uA: the source's
 * noise voltage on the diode side falls as the square root of the current.
+* IN rests near 0.40 V at typical and 0.31 to 0.42 V over the four corners of the specification
+* (in_op of the start-up bench).
 xpvg vg_raw pgate VDD VDD sg13_lv_pmos w=64u l=1u ng=32 $ 32 core fingers, 80 uA
 xnvg vg_raw vg_raw vg_source VSS sg13_lv_nmos w=44u l=0.13u ng=8 $ 8 conveyor fingers, its density
-xrvg vg_source VSS VSS rsil w=0.5u l=332u $ 4.56 kOhm, IN rests near 0.35 V
+xrvg vg_source VSS VSS rsil w=0.5u l=332u $ 4.56 kOhm, sets the IN level
 xrvg_filter vg_raw VG VSS rsil w=0.5u l=727u $ 10 kOhm, beside about 5 kOhm of diode side
 xcvg VG VSS cap_cmim w=73u l=73u $ 8 pF, tau 0.12 us at tt as before
 

@@ -66,7 +66,7 @@ Pins
      - Function
    * - ``IN``
      - input
-     - PMT anode; rests near 0.35 V at typical
+     - PMT anode; rests near 0.40 V at typical and 0.31 to 0.42 V over the four corners
    * - ``OUTHG_P``, ``OUTHG_N``
      - output
      - HG differential output for a 1.6 pF ADC input on each side; OUTP rests at VCM (0.54 VDD) and OUTN falls
@@ -80,6 +80,11 @@ Pins
    * - ``VDD``, ``VSS``
      - supply
      - 1.14 to 1.26 V
+
+IN's rest level is the start-up bench's in_op, read from its settled channel at code 32 with 10 pF and 1 MOhm on the
+anode (``signoff sim signoff/frontend.toml startup`` at commit 472f657, with the conveyor, the mirror, the replica
+and the trim from their extraction): 0.396 V at typical, 0.424 V at slow hot, 0.305 V at slow cold and 0.379 V at
+fast cold. The same bench at fast cold moved to 85 C (``--at temp=85``), a crossing of the corners, reads 0.513 V.
 
 Results
 -------
@@ -107,6 +112,8 @@ the inputs differ by 0.36 to 0.38 pF (input_cap_balance).
 .. image:: plots/noise_spectrum.png
 
 The plots come from the logs of ``signoff run signoff/frontend.toml`` at commit 405294d, by ``make plots``.
+The LG linearity plot gives the residual at each of the linearity bench's eight charges from a line fitted at
+them, in % of full scale. The lg_linearity row is the largest of them.
 
 Model
 -----
@@ -124,7 +131,7 @@ read. The model bench of the same run gives, at code 32 without mismatch (model,
      - slow_1p14V_85C
      - slow_1p14V_m20C
      - fast_1p26V_m20C
-   * - LG peak, largest error 1 to 50 pC (%)
+   * - LG peak, largest error at 1, 2, 4, 8, 15, 25, 35 and 50 pC (%)
      - 0.68
      - 1.08
      - 0.47
@@ -149,7 +156,7 @@ read. The model bench of the same run gives, at code 32 without mismatch (model,
      - 9.56, 10.41
      - 4.51, 4.52
      - 7.91, 7.98
-   * - LG INL, 1 to 50 pC (% FS)
+   * - LG INL, line fitted at the same eight charges (% FS)
      - 0.28, 0.32
      - 0.37, 0.38
      - 0.21, 0.31

@@ -264,6 +264,11 @@ what the case would have cost.
      - blocks a row
      - Cascodes on 0.5 um, 13.5 kOhm under their bias.
      - ``trim`` bench, own row ``ratio_trimmed_fast_1p14V_85C``, 40 samples.
+   * - DR-51
+     - The pin table gave IN at rest as its design value, 0.35 V; the channel rests at 0.40 V at typical.
+     - misleads a user
+     - Pin table from in_op, with its span over the corners.
+     - ``startup`` bench, in_op.
 
-DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, DR-23 and DR-24 from the runs of the drawn core, DR-25 to DR-40 from the review of the drawn core and DR-50 from a run at a crossing of the corners (DR-27 to DR-30, DR-35, DR-36, DR-38 and DR-39 are not entered yet, see ``signoff/pending``). Each was entered here after the
+DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, DR-23 and DR-24 from the runs of the drawn core, DR-25 to DR-40 from the review of the drawn core, DR-50 from a run at a crossing of the corners and DR-51 from reading the pin table against the runs (DR-27 to DR-30, DR-35, DR-36, DR-38 and DR-39 are not entered yet, see ``signoff/pending``). Each was entered here after the
 shortest run that shows it, where its part exists.

@@ -49,7 +49,7 @@ row.
 | ratio before trim (stretch, reported) | none | -0.27 to +1.23% | all | printed |
 | ratio after trim, fast MOS at 1.14 V and 85 C, 40 samples (own row) | within 0.5% | +0.295% | ff, 1.14 V, 85 C | met |
 | ratio flatness, 0.2 to 5 pC | 0.3% | 0.071% | typ_1p20V_27C | met |
-| LG linearity, 1 to 50 pC, HG saturated | 1% of FS | 0.38% | slow_1p14V_85C | met |
+| LG linearity, 1 to 50 pC, HG saturated, line fitted at 1, 2, 4, 8, 15, 25, 35 and 50 pC | 1% of FS | 0.38% | slow_1p14V_85C | met |
 | HG noise, estimated from .noise | 3 fC | 2.61 fC | slow_1p14V_85C | met |
 | HG noise, stretch | 1.5 fC | 2.61 fC | slow_1p14V_85C | printed |
 | differential phase margin, both shapers in place | 60 deg | 81.0 deg | fast_1p26V_m20C | met |
