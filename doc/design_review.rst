@@ -270,5 +270,5 @@ what the case would have cost.
      - Pin table from in_op, with its span over the corners.
      - ``startup`` bench, in_op.
 
-DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, DR-23 and DR-24 from the runs of the drawn core, DR-25 to DR-40 from the review of the drawn core, DR-50 from a run at a crossing of the corners and DR-51 from reading the pin table against the runs (DR-27 to DR-30, DR-35, DR-36, DR-38 and DR-39 are not entered yet, see ``signoff/pending``). Each was entered here after the
+DR-1 to DR-10 come from the first review of the plan, DR-11 from a second one, DR-12 to DR-22 from the review of the first build, DR-23 and DR-24 from the runs of the drawn core, DR-25 to DR-40 from the review of the drawn core, DR-50 from a run at a crossing of the corners and DR-51 from reading the pin table against the runs (DR-27 to DR-30, DR-35, DR-36, DR-38, DR-39 and DR-41 to DR-49 are not entered yet, see ``signoff/pending``). Each was entered here after the
 shortest run that shows it, where its part exists.

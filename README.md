@@ -148,10 +148,16 @@ Every row of the specification and of the project's own configurations is met on
 
 - The VCP generator still uses two rppd resistors, which the specification does not allow (design-review case DR-30).
   An rsil-only replacement must track the mirror's cascode window by construction (DR-39).
-- No supply bench yet (DR-27, DR-38), and VCM is still a share of VDD.
+- No supply bench yet (DR-27, DR-38, DR-43), and VCM is still a share of VDD.
 - The model bench still types in the shaper's feedback network and the channel's wire loads (DR-35).
 - The gain per pC against charge, the output levels at 50 pC for the ADC and the HG recovery against a linear pulse
   are not printed yet (DR-28, DR-29).
 - The HG overload has no clamp (DR-21), and the mirror compression and the input conductance miss at crossings of
   the corners that the locked corners do not hold (`doc/crossed-corners.md`).
 - The shaper amplifier and the bias are not drawn yet.
+- The ratio for pulse shapes other than the nominal is not printed yet; the shaper's class-AB output branches are
+  not built, and FEED's capacitance per finger is not yet brought to that of the LG fingers (DR-41, DR-42, DR-45 to
+  DR-47, DR-49).
+- The 50 pF VCP capacitor is one MIM device of 183 x 183 um, above the kit's 5625 um² (rule MIM.g, DR-48), and the
+  shaper's feedback capacitors have their bottom plates on the shaper inputs.
+- CI within 30 minutes with the shaper and the bias drawn is not shown yet (DR-36, DR-44, DR-48).
