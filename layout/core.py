@@ -295,6 +295,18 @@ def replica(layout):
     for bar in (twin_sources[1], twin_gates[1]):
         d.box(METAL1, bar[0], bar[1], ring[3][2], bar[3])
 
+    # A tie row across the ring between the cascodes and the twins, so the middle of the cascode row is
+    # within 20 um of a tie (LU.b): the ring alone would leave it 20.5 um from the nearest, and with the row
+    # no active part is over 11.2 um away. The row breaks where the taller LG cascode, its gate bar and
+    # VCN's riser stand in the gap.
+    y_tie = hg_cascode.top + 0.85
+    inner = [
+        ptap(d, left + 1.0, y_tie, hg_cascode.right - left - 1.0, 0.6),
+        ptap(d, lg_cascode.right + 1.0, y_tie, right - 0.4 - lg_cascode.right - 1.0, 0.6),
+    ]
+    d.box(METAL1, ring[2][0], inner[0][1], inner[0][2], inner[0][3])
+    d.box(METAL1, inner[1][0], inner[1][1], ring[3][2], inner[1][3])
+
     # degeneration outside the ring, every segment 71.43u long as in the conveyor
     hg_first, hg_last = rsil(d, right + 3.0, 0.5, 1.0, 285.71, 4, 2.0)
     lg_first, lg_last = rsil(d, right + 13.0, 0.5, 0.5, 1142.86, 16, 1.5)

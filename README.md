@@ -100,7 +100,7 @@ layout) stands in `signoff/pending` (see Open items).
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, draws the layout, runs the channel and power benches at the typical corner and prints their results table |
-| `make test` | installs the Python packages, draws the layout, runs the Python tests (one reads the drawn mirror), extracts and merges the drawn cells, then `signoff run` on every configuration in `signoff/` |
+| `make test` | installs the Python packages, draws the layout, runs the Python tests (some read the drawn cells: the mirror's array, and every cell's distance from active area to tie), extracts and merges the drawn cells, then `signoff run` on every configuration in `signoff/` |
 | `make sweeps` | the long sweeps on the model, into `doc/sweeps/` (not part of CI) |
 | `make plots` | the datasheet's plots from the last whole run, into `doc/plots/` (not part of CI) |
 
@@ -134,7 +134,7 @@ model parameters it used.
 | `circuits/` | one block a file: `conveyor`, `mirror`, `trim`, `replica`, `shaper_amp`, `bias`, and the parents `shaper` (feedback around the amplifier) and `channel` |
 | `benches/` | plain ngspice decks, one per analysis, printing `name = number` |
 | `layout/` | `core.py`, the klayout.db script that draws the conveyor, the replica, the mirror and the trim into `build/layout/`; `merge.py`, which merges the parallel fingers of Magic's netlists into `build/merged/`; `magic.toml`, the configuration that makes those netlists; `wirecap.py`, the wire capacitance per net |
-| `python/frontend/` | the channel model (`model.py`), its bench command (`model_bench.py`), the long sweeps (`sweeps.py`), measurements, the production trim procedure, the trim bench command, the bench post-processing and the datasheet's plots and tables |
+| `python/frontend/` | the channel model (`model.py`), its bench command (`model_bench.py`), the long sweeps (`sweeps.py`), measurements, the latch-up tie distances of the drawn cells (`ties.py`), the production trim procedure, the trim bench command, the bench post-processing and the datasheet's plots and tables |
 | `signoff/` | `frontend.limits.toml` (the specification's rows, an exact copy of the locked file), `frontend.toml` (cells, benches, the project's own rows, faults), one configuration of kind analog for each drawn cell, and `pending` |
 | `tests/` | Python tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | `datasheet.rst`, `model.md`, `design_review.rst`, `layout.md`, `crossed-corners.md`, `noise-sweep.md`, `shaper-input-common-mode.md`, the sweeps' results in `sweeps/` and one note per design failure in `failures/` |
