@@ -35,7 +35,8 @@ def test_long_device_tied_at_one_end(tmp_path):
 
 
 def test_device_tied_at_both_ends(tmp_path):
-    boxes = [(ties.ACTIVE, 1.0, 0.0, 39.0, 1.0)] + substrate_tie(0.0, 0.0, 0.6, 1.0) + substrate_tie(39.4, 0.0, 40.0, 1.0)
+    boxes = [(ties.ACTIVE, 1.0, 0.0, 39.0, 1.0)]
+    boxes += substrate_tie(0.0, 0.0, 0.6, 1.0) + substrate_tie(39.4, 0.0, 40.0, 1.0)
     assert ties.far_parts(draw(tmp_path / "both.gds", boxes)) == {"LU.a": [], "LU.b": []}
 
 
@@ -78,4 +79,4 @@ def test_cell_without_active_fails(tmp_path):
 def test_drawn_cell(cell):
     path = ROOT / f"build/layout/{cell}.gds"
     assert path.is_file(), f"{path} is not built (make layout-gds)"
-    assert ties.far_parts(path, cell) == {"LU.a": [], "LU.b": []}
+    assert ties.far_parts(path) == {"LU.a": [], "LU.b": []}

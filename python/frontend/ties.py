@@ -10,9 +10,11 @@ flagged along its far end. The reach of a tie is its Minkowski sum with a 64-sid
 
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from frontend import array
+from frontend.array import ArrayError
 
 ACTIVE = (1, 0)
 PSD = (14, 0)
@@ -32,19 +34,12 @@ def reach(ties, radius, dbu):
     return ties.minkowski_sum(db.Polygon(points)).merged()
 
 
-def far_parts(path, cell=None, limit=LIMIT):
-    """{rule: [(x1, y1, x2, y2) in um]} of the active parts beyond limit from their tie."""
-    path = Path(path)
-    if not path.is_file():
-        raise TieError(f"{path} does not exist")
-    layout = db.Layout()
+def far_parts(path, limit=LIMIT):
+    """{rule: [(x1, y1, x2, y2) in um]} of the active parts of the GDS's one top cell beyond limit from their tie."""
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path} can't be read: {error}") from None
-    top = layout.cell(cell) if cell else layout.top_cell()
-    if top is None:
-        raise TieError(f"{path} has no cell {cell}")
+        layout, top = array.read(path)
+    except ArrayError as error:
+        raise TieError(str(error)) from None
 
     def region(layer):
         return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
