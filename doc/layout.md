@@ -30,11 +30,11 @@ segment, which makes the drawn resistor a little higher than the schematic's sin
 | replica LG degeneration | 0.5u x 1142.86u, 16 kOhm | 16 segments | 270 Ohm (1.7%) |
 
 Each cell ties the substrate inside itself with ptap1 rows on Metal1, which is the VSS port. Every part of every
-active area lies within 20 um of its tie: N+ outside the n-well of a substrate tie (LU.b), P+ in the n-well of a well
-tie (LU.a). `python3 -m frontend.ties build/layout/*.gds` prints the parts beyond 20 um. It judges each part of an
-active area, where the kit's deck judges each shape as a whole and passes a long device tied at one end; a Python test
-runs it on the four drawn cells and finds none. Every coordinate is on the 5 nm grid, so a finger width such as
-87.5u / 9 is taken down to 9.72 um, as the PCell does.
+active area lies within 20 um of a tie of its own kind: N+ outside the n-well of a substrate tie (LU.b), P+ in the
+n-well of a well tie (LU.a). `python3 -m frontend.ties build/layout/*.gds` prints the parts beyond 20 um. It judges
+each part of an active area, where the kit's deck judges each shape as a whole and passes a long device tied at one
+end; a Python test runs it on the four drawn cells and finds none. Every coordinate is on the 5 nm grid, so a finger
+width such as 87.5u / 9 is taken down to 9.72 um, as the PCell does.
 
 ## Conveyor
 
@@ -60,10 +60,10 @@ The cascodes are in the row above (HG 10 fingers of 10u/2u, LG one 12.5u/2u fing
 bar, and LGC crosses to the LG cascode on Metal1 in the channel between the rows. A third row holds the twins of the
 shaper inputs, two off cascodes of the HG cascode's geometry (10 fingers of 10u/2u each) with their drains on HGN and
 LGN and their gates and sources on the tie ring, so each shaper's two inputs see the same NMOS drain. The devices sit
-in a closed tie ring with a tie row across it between the cascodes and the twins, broken where the taller LG
-cascode and VCN's riser pass, so no active part of the replica is more than 11.2 um from a tie (the ring alone would
-leave the middle of the cascode row 20.5 um from the nearest). Both degeneration resistors stand outside the ring on the right, reached by HGS and LGS
-on Metal2.
+in a closed tie ring with a tie row across it between the cascodes and the twins, broken where the taller LG cascode
+and VCN's riser pass. Measured with `frontend.ties` on the GDS that `make layout-gds` draws, no active part of the
+replica is more than 11.2 um from a tie; the ring alone would leave the middle of the cascode row 20.5 um from the
+nearest. Both degeneration resistors stand outside the ring on the right, reached by HGS and LGS on Metal2.
 
 | Port | Layer | Where |
 |---|---|---|
